@@ -4,12 +4,12 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 PYTHON ?= python3
 CORNERS := tt,slow_cold,slow_hot,fast_hot
 
-CELLS := logpair wlr integrator comparator bias switches
+CELLS := logpair wlr integrator comparator bias switches precharge
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist test conversion span-prediction logpair-sweep clean
+.PHONY: all netlist test conversion span-prediction logpair-sweep crossings transfer clean
 
-all: netlist sequencer-cosim
+all: netlist sequencer-cosim layout
 
 # CELL NETLISTS
 netlist: $(NETLISTS)
@@ -21,6 +21,7 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 
 include mk/logic.mk
+include mk/layout.mk
 
 # TESTS
 test:
@@ -31,9 +32,11 @@ conversion: all
 	signoff sim signoff/corlex.toml converter --corner tt
 
 # SPAN FROM THE BLOCK BENCHES
+# signoff sim exits non-zero on any missed row of these benches; the script then reads the logs
+# and fails on any figure that a run did not print.
 span-prediction: all
-	signoff sim signoff/corlex.toml logpair wlr startup --corner tt --out build/prediction > build/prediction.log
-	PYTHONPATH=python $(PYTHON) -m corlex.span_prediction build/prediction/spec --corner tt
+	-signoff sim signoff/corlex.toml wlr startup --corner $(CORNERS) --out build/prediction > build/prediction.log
+	PYTHONPATH=python $(PYTHON) -m corlex.span_prediction build/prediction/spec --corners $(CORNERS)
 
 # LOG DIODE GEOMETRY SWEEP
 logpair-sweep:
@@ -43,6 +46,17 @@ logpair-sweep:
 	cd build/sweep && PYTHONPATH=../../python $(PYTHON) -m corlex.logpair_sweep judge \
 	  tt:27:out/spec/logpair_sweep/tt/run.log slow_cold:0:out/spec/logpair_sweep/slow_cold/run.log \
 	  slow_hot:85:out/spec/logpair_sweep/slow_hot/run.log fast_hot:85:out/spec/logpair_sweep/fast_hot/run.log
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+crossings: all
+	signoff sim sweeps/crossings.toml logpair wlr integrator integrator_amp comparator offset_loop startup kick null_settle \
+	  --corner fast_hot_low,slow_hot_high,slow_cold_bcs,fast_hot_wcs --out build/crossings > build/crossings.log
+	cat build/crossings.log
+
+# TRANSFER AT SEVEN INPUTS
+transfer: all
+	signoff sim sweeps/transfer.toml transfer --corner tt,slow_cold,fast_hot --out build/transfer > build/transfer.log
+	cat build/transfer.log
 
 clean:
 	rm -rf build

@@ -3,13 +3,13 @@ Corlex integrating amplifier, loop gain in the reset configuration
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND BIAS
+* The AC stimulus rides on the bias cell's own vrst.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-ibamp vdda ibias_amp 250n
-ibslope vdda ibias_slope 120n
-vrst vrst 0 dc 0.5 ac 1
-vdumpsrc vdumpsrc 0 0.5
-rdump vdumpsrc vdump 20k
+xbias vdda 0 ibias_wlr ibias_amp ibias_slope ibias_cmp ibias_pre vrst_bias vdump bias
+xwlr_load ibias_wlr ibias_wlr 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1
+xpre_load ibias_pre ibias_pre 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+vrst vrst vrst_bias dc 0 ac 1
 
 * CONTROLS IN RESET
 vrst_on rst 0 {vddd}
@@ -21,8 +21,7 @@ vdeint_b deint_b 0 {vddd}
 
 * DEVICE AND LOAD
 xint vdda 0 vsum vout vrst vdump rst rst_b ped ped_b deint deint_b ibias_amp ibias_slope integrator
-xcmp vdda 0 vout vrst az az_b cmp ibias_cmp comparator
-ibcmp vdda ibias_cmp 250n
+xcmp vdda 0 vout vsum az az_b cmp ibias_cmp comparator
 vaz az 0 {vddd}
 vaz_b az_b 0 0
 xbuf cmp_buf cmp vddd 0 sg13g2_buf_1

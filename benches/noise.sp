@@ -2,7 +2,7 @@ Corlex input-referred noise: integrate state and the held null-loop term
 * SUPPLIES AND BIAS
 .include $ROOT/spice/core.spice
 vsupply vdda 0 {vdd}
-xbias vdda 0 ibias_wlr ibias_amp ibias_slope ibias_cmp vrst vdump bias
+xbias vdda 0 ibias_wlr ibias_amp ibias_slope ibias_cmp ibias_pre vrst vdump bias
 
 * INPUT SOURCES
 vcalibrate vcal 0 {vdd - 0.4}

@@ -1,26 +1,37 @@
-WLR null loop gain in auto-zero, Middlebrook double injection at C_AZ
+WLR null loop gain in auto-zero, Middlebrook double injection at C_AZ, real neighbours
 .option method=gear reltol=1e-4
 
-.param vrst_level = {0.5*vdd/1.2}
-
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdda vdda 0 {vdd}
-vvrst vrst 0 {vrst_level}
-vref vref 0 {vdd-0.3}
-ibias vdda ibias dc 120n
+vddd vddd 0 {vddd}
 
-* AUTO-ZERO CONFIGURATION
-* The loop is cut between the az gate and naz, where C_AZ sits, and both
-* injections are made there so the loading on either side is kept.
-rinn vref inn 100k
-rinp vref inp 100k
-xdut vdda 0 inp inn out naz vrst ibias wlr
-cwire out 0 50f
-xaz_n out vdda return 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xaz_p out 0 return vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xpark_n out 0 dump 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xpark_p out vdda dump vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-vdump dump 0 {vrst_level}
+* BIAS CELL AND THE LOADS OF ITS OTHER OUTPUTS
+xbias vdda 0 ibias_wlr ibias_amp ibias_slope ibias_cmp ibias_pre vrst vdump bias
+xload_amp ibias_amp ibias_amp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xload_cmp ibias_cmp ibias_cmp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xload_pre ibias_pre ibias_pre 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
+xload_slope slope_mid ibias_slope 0 0 sg13_lv_nmos w=6u l=400u ng=2 m=1
+xload_slope_cas ibias_slope ibias_slope slope_mid 0 sg13_lv_nmos w=8u l=4u ng=2 m=1
+
+* LOG PAIR AND BENCH SOURCES, 63 NA EACH
+vcal vcal 0 {vdd - 0.4}
+iin vin 0 63n
+rin vin vcal 1g
+cin vin 0 0.5p
+iref vref 0 63n
+rref vref vcal 1g
+cref vref 0 0.5p
+xlogpair vdda vin vref logpair
+
+* AUTO-ZERO STATE
+* The loop is cut between the switches cell and naz, where C_AZ sits, and both injections are
+* made there so the loading on either side is kept. The summing-node throw is open and returns
+* to vdump.
+xdut vdda 0 inp inn out naz vrst ibias_wlr wlr
+xswitches vdda 0 vin vref inp inn out return vdump vdump
++ 0 vddd vddd 0 vddd 0 0 vddd 0 vddd switches
+cw_out out 0 20f
+cw_naz naz 0 10f
 vinj naz return dc 0 ac 1
 iinj 0 naz dc 0 ac 0
 

@@ -1,7 +1,7 @@
 Corlex supply power over one conversion at 63 nA
 .include $ROOT/benches/include/top_harness.spice
 
-iin vin 0 63n
+vtarget target 0 63
 
 .option method=gear reltol=1e-4
 .control

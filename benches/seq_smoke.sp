@@ -26,8 +26,8 @@ rcmp cmp_src cmp 1k
 * SEQUENCER
 xdig vddd vssd clk rst_n cmp
 + sel_in sel_in_b sel_ref sel_ref_b int_gm int_gm_b park park_b az_gm az_gm_b
-+ ped ped_b deint deint_b rst rst_b caz caz_b
-+ code0 code1 code2 code3 code4 code5 code6 code7 valid under over corlex_digital
++ ped ped_b deint deint_b rst rst_b caz caz_b pre pre_b
++ code0 code1 code2 code3 code4 code5 code6 code7 valid under over window corlex_digital
 
 * LOADS
 cl_int int_gm 0 20f

@@ -10,8 +10,9 @@ C {opin.sym} -600 -340 0 0 {name=p2 lab=ibias_wlr}
 C {opin.sym} -600 -310 0 0 {name=p3 lab=ibias_amp}
 C {opin.sym} -600 -280 0 0 {name=p4 lab=ibias_slope}
 C {opin.sym} -600 -250 0 0 {name=p5 lab=ibias_cmp}
-C {opin.sym} -600 -220 0 0 {name=p6 lab=vrst}
-C {opin.sym} -600 -190 0 0 {name=p7 lab=vdump}
+C {opin.sym} -600 -220 0 0 {name=p6 lab=ibias_pre}
+C {opin.sym} -600 -190 0 0 {name=p7 lab=vrst}
+C {opin.sym} -600 -160 0 0 {name=p8 lab=vdump}
 T {CONSTANT-GM CORE} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l1 lab=nb}
@@ -25,10 +26,10 @@ C {lab_pin.sym} 780 0 0 0 {name=l6 lab=nb}
 C {lab_pin.sym} 820 30 0 0 {name=l7 lab=nsrc}
 C {lab_pin.sym} 820 0 0 1 {name=l8 lab=vssa}
 T {eight units: I = n phiT ln(8) / R} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=R1 w=0.5e-6 l=189e-6 m=1 b=0 model=rhigh body=vssa spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=0.5e-6 l=1200e-6 m=1 b=0 model=rppd body=vssa spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=nsrc}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=vssa}
-T {about 610 kOhm sets 120 nA} 1240 -60 0 0 0.2 0.2 {}
+T {rppd, about 620 kOhm, sets 120 nA: under half of rhigh's corner spread and a tenth of its temperature coefficient} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP1 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l11 lab=pb}
 C {lab_pin.sym} 1580 0 0 0 {name=l12 lab=pb}
@@ -85,6 +86,12 @@ C {lab_pin.sym} 780 400 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 820 370 0 0 {name=l45 lab=vdda}
 C {lab_pin.sym} 820 400 0 1 {name=l46 lab=vdda}
 T {comparator, 2:1} 840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MP11 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 430 0 0 {name=l83 lab=ibias_pre}
+C {lab_pin.sym} 1180 400 0 0 {name=l84 lab=pb}
+C {lab_pin.sym} 1220 370 0 0 {name=l85 lab=vdda}
+C {lab_pin.sym} 1220 400 0 1 {name=l86 lab=vdda}
+T {precharge buffer, 1:1} 1240 340 0 0 0.2 0.2 {}
 T {VRST} 0 980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MP7 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 430 0 0 {name=l47 lab=vrst_d}
@@ -92,10 +99,10 @@ C {lab_pin.sym} 1580 400 0 0 {name=l48 lab=pb}
 C {lab_pin.sym} 1620 370 0 0 {name=l49 lab=vdda}
 C {lab_pin.sym} 1620 400 0 1 {name=l50 lab=vdda}
 T {120 nA into the vrst diode} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2000 400 0 0 {name=R3 w=0.5e-6 l=500e-6 m=1 b=0 model=rhigh body=vssa spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 400 0 0 {name=R3 w=0.5e-6 l=3160e-6 m=1 b=0 model=rppd body=vssa spiceprefix=X}
 C {lab_pin.sym} 2000 370 0 0 {name=l51 lab=vrst_d}
 C {lab_pin.sym} 2000 430 0 0 {name=l52 lab=vrst_n}
-T {PTAT drop, about 2.4 times the core's: cancels the diode's fall with temperature} 2040 340 0 0 0.2 0.2 {}
+T {PTAT drop, about 2.4 times the core's: cancels the diode's fall with temperature. rppd like R1 keeps their ratio at every corner} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN3 w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l53 lab=vrst_n}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=vrst_n}

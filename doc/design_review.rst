@@ -101,3 +101,115 @@ covers it. Benches are named as in ``signoff/corlex.toml``.
      - Minor
      - I_P sinks from vsum and I_D sources into it, and vout rises during integration.
      - ``integrator`` (ip_na, id_na, deint_us).
+
+Second review
+-------------
+
+The plan was read again after the first whole-converter run, once without simulation and once
+against that run's waveforms. S1 to S5 came from the reading without simulation, S6 to S12 from
+the reading of the plan's changes, and S13 and S14 from the waveforms. Every case below was
+checked on the first circuit where a run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A step from 2 uA to 2 nA cannot settle on the 2 nA diode before the next integration,
+       and no time was set at which the input may change.
+     - Serious
+     - The sequencer exports ``window`` (clocks 0 to 127), and the input changes as it falls,
+       74 us before the next window. The converter bench steps down as well as up.
+     - ``converter`` row ``input_step_settling`` (``vin`` at the next window against the settled
+       2 nA level, within 0.5 LSB) at every corner; the sequencer bench's ``window`` checks.
+   * - S2
+     - The bench source's 1 GOhm shunt draws part of the 2 nA, so the 2 nA code and the span
+       read small.
+     - Serious
+     - Iin is the current leaving ``vin`` into the IP. Each source is corrected by its shunt's
+       share at the settled level of its own node, and an ammeter reads that current.
+     - ``converter`` row ``input_current`` (within 1% before each window) at every corner.
+   * - S3
+     - The integrating amplifier's shift of ``vsum`` between phases delays the crossing, and no
+       row held the 63 nA code.
+     - Serious
+     - The comparator compares ``vout`` with ``vsum``.
+     - ``converter`` row ``code_63n`` (125 to 131) at every corner.
+   * - S4
+     - Closing ``sel_in`` onto an ``inp`` still at the ``vref`` level takes charge from the 2 nA
+       diode for the whole window.
+     - Serious
+     - The ``precharge`` cell drives ``inp`` from a buffer of ``vin`` before ``sel_in`` closes.
+       The WLR's auto-zero ends at clock 490 so that the precharge lasts 1.6 us, because the
+       WLR's input nodes need more than a microsecond to follow.
+     - ``kick`` rows ``input_kick`` (within 0.5 LSB) and ``precharge_leakage`` at every corner;
+       ``make transfer``.
+   * - S5
+     - The integrator swing was specified below the reset level, while ``vout`` rises during
+       integration.
+     - Serious
+     - The swing is budgeted above ``vrst`` as one chain with the bias and the comparator test.
+     - ``converter`` row ``vout_headroom``; ``integrator`` row ``integrator_swing``; ``make
+       crossings`` (fast and hot at 1.08 V).
+   * - S6
+     - The comparator's stored level leaked through its off switch while the preamplifier sat
+       at a rail during the excursion, so it tripped early at fast_hot.
+     - Serious
+     - Offset stored on 0.3 pF behind a T-switch whose middle node is driven to the stored level,
+       and a clamp on the preamplifier output.
+     - ``comparator`` rows ``comparator_offset``, ``comparator_hold`` and ``comparator_delay``
+       with the corner's real excursion and a 77 us hold, every corner; ``make crossings``.
+   * - S7
+     - A 3 us null-loop time constant leaves the held WLR noise too large for the noise limit.
+     - Serious
+     - g_null near 0.1 uS and tau near 10 us. The loop converges over several conversions and
+       ``valid`` waits for it.
+     - ``noise`` at 27 C and 85 C; ``null_settle`` (stored offset within 0.1 LSB of its final
+       value by the first valid conversion); ``residual``.
+   * - S8
+     - Once the early trips and the kick are gone, the fast_hot span exceeds 215 codes.
+     - Serious
+     - The span is predicted from block figures at every corner and the scale held within 7%
+       of typical before alpha is set.
+     - ``make span-prediction`` at every corner; the ``span`` row.
+   * - S9
+     - The bias, headroom and comparator budgets disagreed on the size of I_P at fast and hot
+       corners.
+     - Serious
+     - The core resistor is rppd, which narrows the bias spread from 3.1x to 1.9x, and C_INT
+       is 12 pF.
+     - ``converter`` row ``vout_headroom``; ``integrator`` row ``integrator_swing``; the
+       crossing at fast and hot with 1.08 V.
+   * - S10
+     - The ``naz`` leakage budget assumed a faster null loop.
+     - Minor
+     - The budget follows g_null near 0.1 uS.
+     - ``wlr`` row ``wlr_hold``.
+   * - S11
+     - The precharge buffer needs an NMOS input and enough current to settle ``inp``.
+     - Minor
+     - Two-stage buffer with an NMOS input pair.
+     - ``kick`` at every corner, fast_hot included.
+   * - S12
+     - The integrator's reset switch has little reverse drive at the top of the swing.
+     - Minor
+     - The comparator hold runs with the real integrator, its reset switch included.
+     - ``comparator`` at every corner.
+   * - S13
+     - The WLR bench biased both inputs at vdd - 0.3 V with an ideal ``vrst``, which hid the
+       slow_cold loss of Gm.
+     - Serious
+     - The WLR bench takes its inputs from the log pair and its bias and ``vrst`` from the bias
+       cell. The input stack was resized for the 0.49 V input at slow_cold.
+     - ``wlr`` at every corner at the 2 nA, 63 nA and 2 uA levels.
+   * - S14
+     - Every residual sample came out positive.
+     - Serious
+     - The bench reads the return of ``vout - vsum``, which the comparator sees. What remains
+       is the I_D to I_P ratio.
+     - ``residual`` at both slow corners, 10 seeds.

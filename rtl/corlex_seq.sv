@@ -26,10 +26,13 @@ module corlex_seq #(
     output logic       rst_b,
     output logic       caz,
     output logic       caz_b,
+    output logic       pre,
+    output logic       pre_b,
     output logic [7:0] code,
     output logic       valid,
     output logic       under,
-    output logic       over
+    output logic       over,
+    output logic       window   // integration window; the input may change as it falls
 );
 
   // PHASE BOUNDARIES
@@ -37,9 +40,10 @@ module corlex_seq #(
   localparam logic [8:0] DEINT_START = 9'd128;
   localparam logic [8:0] DEINT_LAST = 9'd383;
   localparam logic [8:0] AZ_START = 9'd384;
-  localparam logic [8:0] AZ_GM_END = 9'd496;
+  localparam logic [8:0] AZ_GM_END = 9'd490;
   localparam logic [8:0] RST_END = 9'd497;
   localparam logic [8:0] CAZ_END = 9'd498;
+  localparam logic [8:0] PRE_START = 9'd491;
 
   // The trip seen at the rising edge that ends clock k was sampled on the
   // falling edge of clock k - 2, so the code is k - 129. The last sample
@@ -145,6 +149,7 @@ module corlex_seq #(
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
+      window  <= 1'b0;
       sel_in  <= 1'b0;  sel_in_b <= 1'b1;
       int_gm  <= 1'b0;  int_gm_b <= 1'b1;
       ped     <= 1'b0;  ped_b    <= 1'b1;
@@ -153,6 +158,7 @@ module corlex_seq #(
       rst     <= 1'b1;  rst_b    <= 1'b0;
       caz     <= 1'b1;  caz_b    <= 1'b0;
     end else begin
+      window  <= integrate_next;
       sel_in  <= integrate_next;  sel_in_b <= !integrate_next;
       int_gm  <= integrate_next;  int_gm_b <= !integrate_next;
       ped     <= integrate_next;  ped_b    <= !integrate_next;
@@ -166,24 +172,32 @@ module corlex_seq #(
     end
 
   // FALLING-EDGE CONTROLS
-  // sel_ref and park move on falling edges only: each closes half a clock
-  // after its partner opens on a rising edge, and opens half a clock before
-  // its partner closes. park therefore opens in the middle of clock 383.
-  logic ref_next, park_next;
+  // sel_ref, park and pre move on falling edges only: each closes half a
+  // clock after its partner opens on a rising edge, and opens half a clock
+  // before its partner closes. park therefore opens in the middle of clock
+  // 383. sel_ref lets go of inp in the middle of clock 490, once the offset
+  // is held, and pre drives inp to the level of vin from the middle of
+  // clock 491 to the middle of clock 499. The WLR's input nodes need more
+  // than a microsecond to follow inp at 2 nA, so the precharge takes the
+  // last clocks of auto-zero rather than only the three before sel_in.
+  logic ref_next, park_next, pre_next;
 
   always_comb begin
-    ref_next  = (count >= DEINT_START) && (count < LAST);
+    ref_next  = (count >= DEINT_START) && (count < AZ_GM_END);
     park_next = ((count >= DEINT_START) && (count < DEINT_LAST)) ||
                 ((count >= AZ_GM_END) && (count < LAST));
+    pre_next  = (count >= PRE_START) && (count < LAST);
   end
 
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
       sel_ref <= 1'b1;  sel_ref_b <= 1'b0;
       park    <= 1'b0;  park_b    <= 1'b1;
+      pre     <= 1'b0;  pre_b     <= 1'b1;
     end else begin
       sel_ref <= ref_next;   sel_ref_b <= !ref_next;
       park    <= park_next;  park_b    <= !park_next;
+      pre     <= pre_next;   pre_b     <= !pre_next;
     end
 
 endmodule

@@ -11,9 +11,9 @@ module corlex_seq_reset_tb;
   // DUT
   logic clk = 1'b0, rst_n, cmp;
   logic sel_in, sel_in_b, sel_ref, sel_ref_b, int_gm, int_gm_b, park, park_b;
-  logic az_gm, az_gm_b, ped, ped_b, deint, deint_b, rst, rst_b, caz, caz_b;
+  logic az_gm, az_gm_b, ped, ped_b, deint, deint_b, rst, rst_b, caz, caz_b, pre, pre_b;
   logic [7:0] code;
-  logic valid, under, over;
+  logic valid, under, over, window;
 
   corlex_seq dut (.*);
 
@@ -34,16 +34,16 @@ module corlex_seq_reset_tb;
   int checks = 0;
 
   task automatic check(input string when);
-    logic [28:0] outputs;
+    logic [31:0] outputs;
     outputs = {sel_in, sel_in_b, sel_ref, sel_ref_b, int_gm, int_gm_b, park, park_b, az_gm,
-               az_gm_b, ped, ped_b, deint, deint_b, rst, rst_b, caz, caz_b, code, valid, under,
-               over};
+               az_gm_b, ped, ped_b, deint, deint_b, rst, rst_b, caz, caz_b, pre, pre_b, code,
+               valid, under, over, window};
     checks++;
-    for (int i = 0; i < 29; i++)
+    for (int i = 0; i < 32; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
     if (^outputs === 1'bx && unknown_outputs <= 20)
       $display("unknown output at %0t ps %s: controls %b code %b valid %b under %b over %b", $time,
-               when, outputs[28:11], code, valid, under, over);
+               when, outputs[31:12], code, valid, under, over);
   endtask
 
   // SEQUENCE

@@ -11,9 +11,9 @@ module corlex_seq_tb;
   // DUT
   logic clk = 1'b0, rst_n = 1'b1, cmp;
   logic sel_in, sel_in_b, sel_ref, sel_ref_b, int_gm, int_gm_b, park, park_b;
-  logic az_gm, az_gm_b, ped, ped_b, deint, deint_b, rst, rst_b, caz, caz_b;
+  logic az_gm, az_gm_b, ped, ped_b, deint, deint_b, rst, rst_b, caz, caz_b, pre, pre_b;
   logic [7:0] code;
-  logic valid, under, over;
+  logic valid, under, over, window;
 
   corlex_seq #(.SETTLE(SETTLE)) dut (.*);
 
@@ -114,22 +114,26 @@ module corlex_seq_tb;
     end
 
   // EXPECTED CONTROLS
-  function automatic logic [8:0] controls(input int kk, input bit low_half, input int sample);
-    logic s_in, s_ref, i_gm, pk, azg, pd, di, rs, cz;
+  localparam int N = 11;
+
+  function automatic logic [N-1:0] controls(input int kk, input bit low_half, input int sample);
+    logic s_in, s_ref, i_gm, pk, azg, pd, di, rs, cz, pc, win;
     s_in  = kk < 128;
     i_gm  = kk < 128;
     pd    = kk < 128;
-    s_ref = (kk == 128 && low_half) || (kk >= 129 && kk <= 498) || (kk == 499 && !low_half);
+    win   = kk < 128;
+    s_ref = (kk == 128 && low_half) || (kk >= 129 && kk <= 489) || (kk == 490 && !low_half);
     pk    = (kk == 128 && low_half) || (kk >= 129 && kk <= 382) || (kk == 383 && !low_half) ||
-            (kk == 496 && low_half) || kk == 497 || kk == 498 || (kk == 499 && !low_half);
-    azg   = kk >= 384 && kk <= 495;
+            (kk == 490 && low_half) || (kk >= 491 && kk <= 498) || (kk == 499 && !low_half);
+    pc    = (kk == 491 && low_half) || (kk >= 492 && kk <= 498) || (kk == 499 && !low_half);
+    azg   = kk >= 384 && kk <= 489;
     rs    = kk >= 384 && kk <= 496;
     cz    = kk >= 384 && kk <= 497;
     di    = kk >= 128 && kk <= 383 && kk < sample + 130;
-    return {s_in, s_ref, i_gm, pk, azg, pd, di, rs, cz};
+    return {s_in, s_ref, i_gm, pk, azg, pd, di, rs, cz, pc, win};
   endfunction
 
-  localparam logic [8:0] RESET_STATE = 9'b010010011;  // auto-zero controls on
+  localparam logic [N-1:0] RESET_STATE = 11'b01001001100;  // auto-zero controls on
   function automatic string name_of(input int i);
     case (i)
       0: return "sel_in";
@@ -140,16 +144,20 @@ module corlex_seq_tb;
       5: return "ped";
       6: return "deint";
       7: return "rst";
-      default: return "caz";
+      8: return "caz";
+      9: return "pre";
+      default: return "window";
     endcase
   endfunction
 
-  function automatic logic [8:0] trues();
-    return {sel_in, sel_ref, int_gm, park, az_gm, ped, deint, rst, caz};
+  // window has no complement, so it stands against its own inverse there.
+  function automatic logic [N-1:0] trues();
+    return {sel_in, sel_ref, int_gm, park, az_gm, ped, deint, rst, caz, pre, window};
   endfunction
 
-  function automatic logic [8:0] complements();
-    return {sel_in_b, sel_ref_b, int_gm_b, park_b, az_gm_b, ped_b, deint_b, rst_b, caz_b};
+  function automatic logic [N-1:0] complements();
+    return {sel_in_b, sel_ref_b, int_gm_b, park_b, az_gm_b, ped_b, deint_b, rst_b, caz_b, pre_b,
+            !window};
   endfunction
 
   // RESULT TRACKING
@@ -162,7 +170,7 @@ module corlex_seq_tb;
 
   // CHECKS AT EVERY QUARTER CLOCK
   task automatic check_outputs(input bit low_half);
-    logic [8:0] got, want, got_b;
+    logic [N-1:0] got, want, got_b;
     if (!powered) return;
     got = trues();
     got_b = complements();
@@ -176,13 +184,14 @@ module corlex_seq_tb;
     if (sel_in && sel_ref) fail("sel_in and sel_ref both closed");
     if (int_gm && park) fail("int_gm and park both closed");
     if (az_gm && park) fail("az_gm and park both closed");
+    if (pre && (sel_in || sel_ref)) fail("pre closed together with an input switch");
 
     if (!rst_n) want = RESET_STATE;
     else if (synced) want = controls(k, low_half, ref_sample);
     else want = got;
-    for (int i = 0; i < 9; i++)
-      if (got[8-i] !== want[8-i])
-        fail($sformatf("%s = %b, expected %b at k = %0d %s half", name_of(i), got[8-i], want[8-i],
+    for (int i = 0; i < N; i++)
+      if (got[N-1-i] !== want[N-1-i])
+        fail($sformatf("%s = %b, expected %b at k = %0d %s half", name_of(i), got[N-1-i], want[N-1-i],
                        k, low_half ? "low" : "high"));
 
     if (!(synced && k == 385 && !low_half) &&
@@ -221,9 +230,10 @@ module corlex_seq_tb;
     check_outputs(1'b1);
   end
 
-  always @(sel_in, sel_ref, int_gm, park, az_gm) begin
+  always @(sel_in, sel_ref, int_gm, park, az_gm, pre) begin
     #0.001;
     if (sel_in && sel_ref) fail("sel_in and sel_ref overlap");
+    if (pre && (sel_in || sel_ref)) fail("pre overlaps an input switch");
     if (int_gm && park) fail("int_gm and park overlap");
     if (az_gm && park) fail("az_gm and park overlap");
   end
@@ -263,7 +273,7 @@ module corlex_seq_tb;
     tripped_tb = 1'b0;
     #0.5;
     if (trues() !== RESET_STATE || complements() !== ~RESET_STATE ||
-        {code, under, over, valid} !== 11'd0)
+        {code, under, over, valid, window} !== 12'd0)
       fail($sformatf("reset not asynchronous: controls %b code %0d valid %b", trues(), code,
                      valid));
     synced = 1'b0;
@@ -277,7 +287,7 @@ module corlex_seq_tb;
   endtask
 
   task automatic stop_clock(input int at_k, input real after_edge, input real length);
-    logic [35:0] frozen;
+    logic [2*N+10:0] frozen;
     wait_k(at_k);
     #(after_edge);
     clock_on = 1'b0;

@@ -1,4 +1,4 @@
-* Converter harness: supplies, clock, reset, reference, the analog top and the sequencer
+* Converter harness: supplies, clock, reset, sources, the analog top and the sequencer
 
 .include $ROOT/spice/corlex.spice
 .include $ROOT/spice/sequencer.spice
@@ -17,19 +17,13 @@ rclock clock_src clk 1k
 vreset reset_src 0 pwl(0 0 1u 0 1.001u {vddd})
 rreset reset_src rst_n 1k
 
-* REFERENCE CURRENT
-* The bench sources have 1 GOhm and 0.5 pF across them, calibrated at vdda - 0.4 V.
-vcalibrate vcal 0 {vdd - 0.4}
-iref vref 0 63n
-rref vref vcal 1g
-cref vref 0 0.5p
-rin vin vcal 1g
-cin vin 0 0.5p
+* INPUT AND REFERENCE SOURCES
+.include $ROOT/benches/include/sources.spice
 
 xanalog vdda 0 vddd 0 vin vref cmp
 + sel_in sel_in_b sel_ref sel_ref_b int_gm int_gm_b park park_b az_gm az_gm_b
-+ ped ped_b deint deint_b rst rst_b caz caz_b corlex
++ ped ped_b deint deint_b rst rst_b caz caz_b pre pre_b corlex
 xdigital vddd 0 clk rst_n cmp
 + sel_in sel_in_b sel_ref sel_ref_b int_gm int_gm_b park park_b az_gm az_gm_b
-+ ped ped_b deint deint_b rst rst_b caz caz_b
-+ code0 code1 code2 code3 code4 code5 code6 code7 valid under over corlex_digital
++ ped ped_b deint deint_b rst rst_b caz caz_b pre pre_b
++ code0 code1 code2 code3 code4 code5 code6 code7 valid under over window corlex_digital

@@ -2,8 +2,9 @@
 import argparse
 import itertools
 import math
-import re
 import sys
+
+from corlex import figures as bench_figures
 
 SEGMENT_LENGTHS_UM = [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
 SEGMENT_COUNTS = [1, 2, 4, 8]
@@ -47,14 +48,7 @@ def write_deck(stream):
 
 
 def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(vsg_\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise ValueError("no vsg figures in the sweep log")
-    return figures
+    return bench_figures.parse_figures(text, prefix="vsg_")
 
 
 def diode_figures(vsg, temp_c):

@@ -11,3 +11,6 @@ Lengthening both az switches to 0.4 um raised the injection and moved the tt thr
 
 ## Still open
 The hold in the converter is about 77 us (from az opening to the end of de-integration), much longer than this bench, so the leakage must come down by about two orders of magnitude. A series pair of switches with its middle node driven to the held level, or a larger coupling capacitor, is the next step.
+
+## Fix
+On the `comparator` bench with the real excursion (77 us hold, 0.32 V at tt) the first cut moved its stored level by 3.4 LSB at tt and tripped 284 mV early at fast_hot. The storage is now a 0.3 pF capacitor behind a T-switch whose middle node is held at a replica of the stored level, with a clamp on the preamplifier output. The same bench gives a hold move within 0.007 LSB at every corner (see the note on the output offset storage).

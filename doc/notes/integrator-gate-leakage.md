@@ -11,3 +11,9 @@ We cut the PMOS gates to 1 um by 50 um, which keeps an overdrive near 0.28 V and
 
 ## Still open
 The fast_hot figure is about 0.8 LSB of systematic code offset. A follower that drives the PMOS gate line would remove the leakage from the ratio, but a plain follower on that node has no phase margin against the large gate capacitance, so it needs its own compensation. Area and overdrive trade directly against leakage here, so any later resize must be judged on both.
+
+## Figures on the real excursion
+The `integrator` bench now runs from the real bias cell (rppd core) with the real excursion. The nominal ratio error is -0.28 % at tt, -0.16 % at slow_cold, -0.21 % at slow_hot, -0.69 % at fast_hot and -0.76 % at fast_hot with 1.08 V, so the cause is unchanged.
+
+## Mismatch
+Ten mismatch samples of the same bench at tt give a ratio error of -1.86 % to +1.21 %, a sigma of 0.99 % against 0.4 %. The width mismatch of the 1 um wide PMOS pair, narrowed for the leakage, is the largest term. Area and leakage pull in opposite directions on these two devices, so the fix is to move the leakage off the mirror and let the gates grow. The attempts with a driven gate line are in the note on the slope ratio.
