@@ -7,19 +7,20 @@ vsupply vsup 0 pwl(0 0 10u {vdd})
 rsupply vsup vdda 5
 vdigital vddd 0 pwl(0 0 10u {vddd})
 
-xbias vdda 0 bias_wlr bias_amp bias_slope bias_cmp vrst vdump bias
+xbias vdda 0 bias_wlr bias_amp bias_slope bias_cmp bias_pre vrst vdump bias
 
 * CONSUMERS
-* I_D is steered to the summing node, which reaches vdump through an ammeter; I_P goes to vdump.
-* The integrator's reset is open, so its amplifier passes no current into the ammeter once settled.
+* I_D is steered to the integrator's own vdump port, which reaches vdump through an ammeter. I_P
+* goes to the summing node and the integrator is held in reset, so its amplifier carries I_P and
+* no current of the amplifier or of C_INT reaches the ammeter.
 vmeter_wlr bias_wlr load_wlr 0
 vmeter_slope bias_slope load_slope 0
 xcore vdda 0 vin vref vref vref gm_out naz vrst load_wlr core
 xswitches vdda 0 vin vref vref vref gm_out naz vsum_wlr vdump
 + 0 vddd vddd 0 vddd 0 0 vddd 0 vddd switches
-xintegrator vdda 0 vsum vout vrst vdump 0 vddd 0 vddd vddd 0 bias_amp load_slope integrator
-xcomparator vdda 0 vout vrst vddd 0 cmp bias_cmp comparator
-vmeter_deint vsum vdump 0
+xintegrator vdda 0 vsum vout vrst vdump_int vddd 0 vddd 0 0 vddd bias_amp load_slope integrator
+xcomparator vdda 0 vout vsum vddd 0 cmp bias_cmp comparator
+vmeter_deint vdump_int vdump 0
 cload cmp 0 5f
 iin vin 0 63n
 iref vref 0 63n

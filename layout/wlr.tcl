@@ -23,6 +23,23 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Tap ring: diffusion and Metal1 along four sides, contacts clear of the corners
+proc tap_ring {diff contact left bottom right top} {
+    set sides [list $left $top $right $top  $left $bottom $right $bottom \
+        $left $bottom $left $top  $right $bottom $right $top]
+    foreach {x1 y1 x2 y2} $sides {
+        rect $diff [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+        rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    }
+    foreach {x1 y1 x2 y2} [list \
+        [expr {$left + 0.6}] $top [expr {$right - 0.6}] $top \
+        [expr {$left + 0.6}] $bottom [expr {$right - 0.6}] $bottom \
+        $left [expr {$bottom + 0.6}] $left [expr {$top - 0.6}] \
+        $right [expr {$bottom + 0.6}] $right [expr {$top - 0.6}]] {
+        rect $contact [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    }
+}
+
 cellname create wlr
 load wlr
 box values 0 0 0 0
@@ -246,27 +263,7 @@ foreach row $rows {
     set ring_right [expr {$row_right + 1.2}]
     set ring_top [expr {$row_top + 1.15}]
     set ring_bottom [expr {$row_bottom - 0.95}]
-    foreach {x1 y1 x2 y2} [list \
-        $ring_left $ring_top $ring_right $ring_top \
-        $ring_left $ring_bottom $ring_right $ring_bottom \
-        $ring_left $ring_bottom $ring_left $ring_top \
-        $ring_right $ring_bottom $ring_right $ring_top] {
-        rect $diff [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-    }
-    foreach {x1 y1 x2 y2} [list \
-        $ring_left $ring_top $ring_right $ring_top \
-        $ring_left $ring_bottom $ring_right $ring_bottom \
-        $ring_left $ring_bottom $ring_left $ring_top \
-        $ring_right $ring_bottom $ring_right $ring_top] {
-        rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-    }
-    foreach {x1 y1 x2 y2} [list \
-        [expr {$ring_left + 0.6}] $ring_top [expr {$ring_right - 0.6}] $ring_top \
-        [expr {$ring_left + 0.6}] $ring_bottom [expr {$ring_right - 0.6}] $ring_bottom \
-        $ring_left [expr {$ring_bottom + 0.6}] $ring_left [expr {$ring_top - 0.6}] \
-        $ring_right [expr {$ring_bottom + 0.6}] $ring_right [expr {$ring_top - 0.6}]] {
-        rect $contact [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    }
+    tap_ring $diff $contact $ring_left $ring_bottom $ring_right $ring_top
     set ty $track($sd_band,$supply)
     rect via1 [expr {$ring_left - 0.1}] [expr {$ring_bottom + 0.3}] [expr {$ring_left + 0.1}] [expr {$ring_bottom + 0.9}]
     rect m2 [expr {$ring_left - 0.15}] [expr {$ring_bottom + 0.25}] [expr {$ring_left + 0.15}] [expr {$ring_bottom + 0.95}]
@@ -370,21 +367,7 @@ set ring_left [expr {$row_left}]
 set ring_right [expr {$row_left + 3.0 + ($segments - 1) * $segment_pitch}]
 set ring_top [expr {$pad_top + 1.2}]
 set ring_bottom [expr {$pad_bottom - 0.85}]
-foreach {x1 y1 x2 y2} [list \
-    $ring_left $ring_top $ring_right $ring_top \
-    $ring_left $ring_bottom $ring_right $ring_bottom \
-    $ring_left $ring_bottom $ring_left $ring_top \
-    $ring_right $ring_bottom $ring_right $ring_top] {
-    rect psd [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
-    rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
-}
-foreach {x1 y1 x2 y2} [list \
-    [expr {$ring_left + 0.6}] $ring_top [expr {$ring_right - 0.6}] $ring_top \
-    [expr {$ring_left + 0.6}] $ring_bottom [expr {$ring_right - 0.6}] $ring_bottom \
-    $ring_left [expr {$ring_bottom + 0.6}] $ring_left [expr {$ring_top - 0.6}] \
-    $ring_right [expr {$ring_bottom + 0.6}] $ring_right [expr {$ring_top - 0.6}]] {
-    rect psc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-}
+tap_ring psd psc $ring_left $ring_bottom $ring_right $ring_top
 set ty $track($resistor_band,vssa)
 rect via1 [expr {$ring_left - 0.1}] [expr {$ring_top - 0.9}] [expr {$ring_left + 0.1}] [expr {$ring_top - 0.3}]
 rect m2 [expr {$ring_left - 0.15}] [expr {$ring_top - 0.95}] [expr {$ring_left + 0.15}] [expr {$ring_top - 0.25}]

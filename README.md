@@ -2,51 +2,71 @@
 
 Corlex is a logarithmic current-to-digital converter on IHP SG13G2. It turns a leakage-replica current of 2 nA to 2 uA into an 8-bit code at 10 kS/s, with 0.3 dB per code, so that firmware can compare leakage across power domains in decibels.
 
-It is a dual-slope converter whose offsets are stored in sequence. Two sg13_lv PMOS diodes, hung from VDDA and never switched, take the log of the input and of a 63 nA reference. A wide-linear-range transconductor (the WLR), whose range tracks the thermal voltage, turns their difference into a current that is integrated on C_INT for 128 clocks together with a pedestal I_P. A de-integration current I_D = I_P brings the integrator back, and the counter gives
+It is a dual-slope converter whose offsets are stored in sequence. Two sg13_lv PMOS diodes, hung from VDDA and never switched, take the log of the input and of a 63 nA reference. A wide-linear-range transconductor (the WLR), whose range tracks the thermal voltage, turns their difference into a current that is integrated on C_INT (12 pF) for 128 clocks together with a pedestal I_P. A de-integration current I_D = I_P brings the integrator back, and the counter gives
 
     code = 128 (1 + Gm Vd / I_D) = 128 + (128 / alpha) (n_p / K) ln(Iin / Iref)
 
-I0 cancels in the diode pair, phiT in the WLR, and the bias current in the ratio of I_D to the WLR tail. The WLR stores its own offset on C_AZ with both inputs on the reference diode, the integrator is reset next, and the comparator, which stores its own output offset, opens its switch last, so every earlier switch's charge lands inside its stored threshold.
+I0 cancels in the diode pair, phiT in the WLR, and the bias current in the ratio of I_D to the WLR tail. The WLR stores its own offset on C_AZ with both inputs on the reference diode, the integrator is reset next, and the comparator, which stores its own output offset, opens its switch last, so every earlier switch's charge lands inside its stored threshold. The comparator compares `vout` with `vsum`, the voltage across C_INT, so the amplifier's small shift of the summing node between phases cancels.
+
+Once the offset is held, a small buffer of `vin` precharges `inp` for 1.6 us, so that closing `sel_in` takes almost no charge from the 2 nA diode. The sequencer exports the integration window as `window`, and the input may change as it falls, 74 us before the next window.
 
 ```
            VDDA
   Iin  ->  [PMOS diode] vin ---+ sel_in                      I_P sink     I_D source
-                                 >-- inp                         |  ped        |  deint
+                               |   >-- inp                       |  ped        |  deint
   Iref ->  [PMOS diode] vref --+-+-- inn  [ WLR ]-- gm_out --+---+------+------+----> vdump
-                                            ^                |  int_gm |        (buffer at vrst)
-                                     naz ---+--- az_gm ------+         v
+                               |    ^       ^                |  int_gm |        (buffer at vrst)
+         [precharge] pre ------+----+ naz --+--- az_gm ------+         v
                                    [C_AZ]                     vsum -+-[C_INT]-+- vout --[comparator]-- cmp
-                                                                    +--[amp]--+
-                                                          vrst ----+  (rst shorts C_INT)
-  [constant-gm bias + start-up] --> I_B, I_P, I_D, amplifier and comparator bias, vrst, vdump
-  [sequencer, SystemVerilog] --> phases, non-overlap, delayed auto-zero, 8-bit counter, code, valid
+                                                                    +--[amp]--+   (vout - vsum against
+                                                          vrst ----+  (rst shorts C_INT)  its stored level)
+  [constant-gm bias + start-up] --> I_B, I_P, I_D, amplifier, comparator and precharge bias, vrst, vdump
+  [sequencer, SystemVerilog] --> phases, non-overlap, delayed auto-zero, precharge, window, counter, code, valid
 ```
+
+The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by two Magic scripts on the kit's device generators, `layout/logpair.tcl` and `layout/wlr.tcl`, and `make layout` writes their GDS under `build/`. Every bench of `signoff/corlex.toml` simulates the extracted core; the other blocks are simulated from their schematics with estimated wire loads.
+
+| drawn cell | area | picture |
+|---|---|---|
+| `logpair` | 743 um2 | `doc/layout/logpair.png` |
+| `wlr` | 26,134 um2 | `doc/layout/wlr.png` |
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads (no block is drawn yet), in `signoff run signoff/corlex.toml` at the corners of the specification's limits. The bench that made each figure is named beside it.
+Every figure below comes from one whole `signoff run signoff/corlex.toml` on this tree, at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). The bench that made each figure is named beside it.
 
-| figure | tt | slow_cold | slow_hot | fast_hot | specification | bench |
+| figure | tt | slow_cold | slow_hot | fast_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| code at 2 nA / 63 nA / 2 uA | 33 / 128 / 236 | 42 / 130 / 212 | 35 / 129 / 237 | 20 / 106 / 151 | monotonic | `converter` |
-| span (codes) | 203 | 170 | 202 | 131 | 185 to 215 | `converter` |
-| residual at Iin = Iref, 10 seeds (LSB) | | 0.1 to 3.0 (both slow corners) | | | within +/-3 | `residual` |
-| offset-loop phase margin (deg) | 86.3 | 86.9 | 86.8 | 85.7 | at least 55 | `offset_loop` |
-| integrator phase margin (deg) | 89.8 | 105.1 | 90.0 | 74.3 | at least 55 | `integrator_amp` |
+| code at 2 nA / 63 nA / 2 uA | 30 / 128 / 235 | 36 / 128 / 226 | 30 / 128 / 233 | 17 / 128 / 250 | monotonic | `converter` |
+| span (codes) | 205 | 190 | 203 | **233** | 185 to 215 | `converter` |
+| code at 63 nA | 128 | 128 | 128 | 128 | 125 to 131 | `converter` |
+| `vin` error after a step from 2 uA to 2 nA (LSB) | -0.09 | -0.04 | -0.24 | -0.24 | within 0.5 | `converter` |
+| input current error before the window (%) | 0.002 | 0.001 | 0.001 | 0.008 | at most 1 | `converter` |
+| `vout` headroom at 2 uA (mV) | 482 | 416 | 333 | 433 | at least 150 | `converter` |
+| residual at Iin = Iref, 10 seeds (LSB) | | -0.41 to 1.10 (both slow corners) | | | within 3 | `residual` |
+| residual, nominal devices (LSB) | | 0.03 | 0.08 | | within 0.5 | `residual` |
+| input kick at 2 nA (LSB) | 0.04 | 0.11 | 0.12 | -0.19 | within 0.5 | `kick` |
+| offset-loop phase margin (deg) | 82.9 | 84.5 | 83.3 | 80.7 | at least 55 | `offset_loop` |
+| integrator phase margin (deg) | 88.6 | 96.2 | 89.8 | 78.7 | at least 55 | `integrator_amp` |
+| comparator delay (ns) | 31.7 | 53.5 | 38.4 | 17.3 | at most 60 | `comparator` |
+| I_D against I_P (%) | 0.000 | -0.001 | 0.007 | 0.055 | within 0.12 | `integrator` |
+| stored WLR offset after four auto-zeros (LSB) | 0.0000 | 0.023 | 0.001 | 0.0000 | at most 0.1 | `null_settle` |
 | bias start-up from a 10 us ramp | starts | starts | starts | starts | starts | `startup` |
-| input noise, 27 C / 85 C (LSB rms) | 0.49 / 0.47 | | | | at most 0.4 | `noise` (estimate from .noise) |
-| analog power (uW) | 5.18 | | | | at most 20 | `power` |
-| logic power (uW) | 0.007 | | | | reported | `power` (output cells only; the RTL runs in d_cosim) |
+| input noise, 27 C / 85 C (LSB rms) | 0.338 / 0.324 | | | | at most 0.4 | `noise` (estimate from .noise) |
+| analog power (uW) | 9.44 | | | | at most 20 | `power` |
+| logic power (uW) | 0.009 | | | | reported | `power` (output cells only; the RTL runs in d_cosim) |
 
-The sequencer passes its self-checking testbench and its Icarus reset test with no unknown output (`sequencer`). The span predicted from the `logpair`, `wlr` and `startup` figures at tt is 208 codes (`make span-prediction`), against 203 from the converter.
+The sequencer passes its self-checking testbench and its Icarus reset test with no unknown output (`sequencer`). Three planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
+
+The fast_hot span is the main open row. The scale n_p / (K alpha) comes out 6.4% high there from the log pair and the WLR alone, which the window allows, but alpha falls by a further 7.4% in the slope chain (`make span-prediction`: 204.8, 191.0, 203.3 and 233.3 codes). The span scale note has the breakdown. The converter at seven inputs gives an end-point INL of 4.7 LSB at tt (`make transfer`, recorded in the transfer note).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the WLR, log-pair and slope-source noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, and the held null-loop term from a .noise of the closed null loop. The integrating amplifier's and the comparator's own noise are not in it.
 
-Every open row, with its figure and reason, is listed in `signoff/pending`, as are the parts not built yet: the drawn core, the real-number model, the logic flow, the datasheet and two of the four planted faults.
+Every open row, with its figure and reason, is listed in `signoff/pending`, as are the parts not built yet: the real-number model, the logic flow, the datasheet and the model-moving circuit fault.
 
 ## Use
 
-A conversion sequence at the typical corner (four settling conversions, then 2 nA, 63 nA and 2 uA), printing the three codes and the span:
+A conversion sequence at the typical corner (four settling conversions, then 2 nA, 63 nA, 2 uA and 2 nA again), printing the codes, the span and the input checks:
 
     make conversion
 
@@ -54,6 +74,16 @@ The tests of the Python measurement code:
 
     make test
 
+Runs outside CI, whose results are recorded in `doc/notes/`:
+
+| target | what it runs | note |
+|---|---|---|
+| `make span-prediction` | the span predicted from the `wlr` and `startup` benches at every corner | span scale over the corners |
+| `make transfer` | the converter at seven log-spaced inputs at tt, slow_cold and fast_hot, with the end-point INL | transfer at seven inputs |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | crossings |
+| `make logpair-sweep` | the log diode geometry sweep | log pair geometry |
+| `make layout-picture` | the pictures of the drawn core | |
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` builds everything from source and then runs `signoff run signoff/corlex.toml` whole. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, xschem, Magic, Netgen, KLayout (and its Python module in `$PYTHON_EXE`), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` builds everything from source and then runs `signoff run` whole on `signoff/core.toml` (the drawn core: DRC, LVS, extraction and one row on each drawn cell) and on `signoff/corlex.toml` (every bench and row of the converter). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

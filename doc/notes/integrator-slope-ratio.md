@@ -1,24 +1,26 @@
-# Integrator: I_D to I_P ratio, four attempts
+# Integrator: I_D to I_P ratio
 
-The I_D mirror is a diode-connected PMOS pair (1/50 um, cascoded) fed by an NMOS copy of the slope reference. The gate leakage of both PMOS gates is taken from the reference branch, so I_D sits below I_P. On the `integrator` bench with the real excursion and the rppd bias the error is -0.28 % at tt and -0.76 % at fast_hot with 1.08 V, against +/-0.12 %. Ten mismatch samples at tt give a sigma of 0.99 % against 0.4 %. From the kit's width mismatch (4 nm on any width) we estimate 0.57 % for the 1 um PMOS pair and 0.38 % for the 1.5 um NMOS pair, the largest terms, so both pairs must become wider, which means larger gates at the same overdrive.
+The slope currents now come from one NMOS gate line `nsg` and a regulated PMOS mirror. I_P and the copy that feeds the PMOS reference are identical units of eight 6/75 um segments in series, each with a 4/8 um cascode. The copy sinks from the PMOS reference drain `dref`. The reference (6/150 um, cascoded) and I_D (the same) share the gate line `pg`, which is not diode-connected. A small error pair (MF0, MF1) compares `dref` with `vrst` and sinks current from a PMOS diode MX0 on `pg`, so the pair drives `pg` in both directions through the 1/gm of that diode, and the gate leakage of both mirror gates is carried by MX0's branch. At DC the current through the reference cascode equals the copy's current by Kirchhoff's law at `dref`, whatever the leakage and the loop gain. CD (12 pF on `dref`) sets the dominant pole.
 
-## Attempt 1: amplifier on the gate line
-The PMOS reference was taken out of its diode connection. A five-transistor amplifier (NMOS pair, a few nA) held the reference drain `dref` at `vrst` and drove the gate line, with 2 pF of Miller capacitance from `dref` to the gate line. Both PMOS devices then see the same drain voltage, the cascodes go, and the amplifier supplies the gate leakage. With 2/100 um PMOS and 3/400 um NMOS devices:
+| figure (`integrator` bench, schematic) | tt | slow_cold | slow_hot | fast_hot | fast_hot, 1.08 V |
+|---|---|---|---|---|---|
+| ratio error (%) | -0.0005 | -0.0014 | +0.0067 | +0.055 | +0.051 |
+| I_P (nA) | 63.4 | 49.9 | 66.0 | 87.2 | 83.4 |
+| headroom to VDDA (mV) | 462 | 395 | 313 | 412 | 204 |
 
-- ratio error within 0.02 % at every corner and at fast_hot with 1.08 V (`integrator` bench);
-- mismatch sigma 0.30 % to 0.40 % at tt over ten samples (two draws);
-- loop phase margin 65 to 78 degrees at a crossover of 3 to 6 kHz.
+Ten mismatch samples at tt give a sigma of 0.248 %, thirty give 0.237 % (limit 0.4 %). The gate loop crosses over at 8.6 kHz (tt), 6.3 kHz (slow_cold), 6.6 kHz (slow_hot) and 11.5 kHz (fast_hot) with 67, 72, 72 and 61 degrees of phase margin, from an AC run with the loop broken at the MF0 gate.
 
-It failed at start-up. The amplifier slews the 5 pF of gate line and Miller capacitor at about 1 mV/us, and the 1200 um2 NMOS gates put about 40 pF on the slope line. On the `startup` bench at slow_cold I_D was still 3 % high 400 to 500 us after the supply ramp, where the converter already counts.
+The fast_hot error is the drain difference between the bench's measuring point and `dref`. Both currents are read at `vdump`, 12 mV below `vrst` at fast_hot, while `dref` sits at the `vrst` level, and the cascodes there have the least gain.
 
-## Attempt 2: follower on the gate line
-An NMOS follower (200 nA) drove the gate line from the amplifier output, with the Miller capacitor moved to the follower's gate. The small-signal phase margin was 74 to 112 degrees at 39 to 360 kHz. On the `startup` bench the loop fell into a limit cycle: the follower pulls the gate line up quickly but down only at its bias current, and the Miller capacitor ties the amplifier output to `dref`, which swung between 0.15 V and 1.5 V with a period of about 7 us.
+## Earlier attempts
+With the diode-connected first-cut mirror the error was -0.28 % at tt and -0.76 % at fast_hot with 1.08 V, from the gate leakage of the PMOS gates, and ten samples gave a sigma of 0.99 %. Four attempts at driving the gate line failed:
 
-## Attempt 3: clamps and start-up helpers
-Clamping `dref` to `vdump` with two long NMOS diodes left the limit cycle (0.2 V to 0.8 V). Returning to attempt 1 with two helpers that pull the gate line hard when `dref` leaves its range did not start either, because with the 40 pF slope line the NMOS copy sinks nothing for the first 100 us and `dref` sits at VDDA.
+1. A five-transistor amplifier held `dref` at `vrst` with 2 pF of Miller capacitance to the gate line. The ratio and the matching were met, but the amplifier slewed the gate line at about 1 mV/us, and the 40 pF NMOS line, fed by the bias current alone, sank nothing for the first 100 us. On the `startup` bench at slow_cold I_D was still 3 % high 400 to 500 us after the ramp.
+2. An NMOS follower on the gate line fell into a limit cycle (`dref` between 0.15 V and 1.5 V, period 7 us), because it pulled up hard and down only at its bias current, with the Miller capacitor tying the amplifier output to `dref`.
+3. Clamps on `dref` and start-up helpers left the limit cycle or did not start.
+4. An NMOS follower used as the diode connection lifted the reference drain by its own gate-source voltage, and the cascode fell into triode (I_D 40 % high at slow_cold).
 
-## Attempt 4: NMOS follower as the diode connection
-With the cascoded first-cut mirror, an NMOS follower from the reference drain onto the gate line (and 2 pF on the reference drain) supplies the gate leakage without a Miller path. The follower lifts the reference drain by its own gate-source voltage, so the cascode MD1 falls into triode and the reference's drain no longer matches I_D's. The `integrator` bench gave I_D 40 % above I_P at slow_cold, where the drain reference sits at 0.67 V with VDDA at 1.08 V.
+The present loop differs in three ways: the gate line sees a diode (1/gm of MX0), so it has no slow high-impedance node beside `dref`; the error pair moves `pg` with the same strength in both directions; and the NMOS line has its own boosted diode (see the note on the slope start-up).
 
-## State
-The cell keeps the first-cut mirror. The remaining route is an amplifier whose output stage drives the gate line in both directions with a dominant pole at `dref` and no Miller path to the amplifier output, together with a start-up charge path for the slope line so that the larger NMOS gates do not slow the first conversions.
+## Lead zero on CD
+A 1.5 MOhm rhigh in series with a 6 pF CD, meant to halve CD for faster slewing, made the loop unstable: the loop gain stayed flat above the zero and crossed over at 2.3 to 3.1 MHz with negative phase margin, and I_D at the end of the `startup` run was 10 nA at slow_cold. CD stays at 12 pF without a resistor.

@@ -1,16 +1,19 @@
 # Sequencer edge timing
 
-The sequencer counts clocks k = 0 to 499 on rising edges and decodes every control from that count. Each control and its complement come from two flops on the same edge, so a pair never passes through a local inverter. Controls that meet an integration boundary move on rising edges. Their non-overlap partners (`sel_ref` and `park`) move only on falling edges, so each of them closes half a clock after its partner opens and opens half a clock before its partner closes.
+The sequencer counts clocks k = 0 to 499 on rising edges and decodes every control from that count. Each control and its complement come from two flops on the same edge, so a pair never passes through a local inverter. Controls that meet an integration boundary move on rising edges. Their non-overlap partners (`sel_ref`, `park` and `pre`) move only on falling edges, so each of them closes half a clock after its partner opens and opens half a clock before its partner closes.
 
 | control | closes (high) | opens (low) | edge |
 |---|---|---|---|
-| `sel_in`, `int_gm`, `ped` | k = 0 | k = 128 | rising |
+| `sel_in`, `int_gm`, `ped`, `window` | k = 0 | k = 128 | rising |
 | `deint` | k = 128 | trip seen, at the latest k = 384 | rising |
-| `sel_ref` | middle of 128 | middle of 499 | falling |
-| `park` | middle of 128, middle of 496 | middle of 383, middle of 499 | falling |
-| `az_gm` | k = 384 | k = 496 | rising |
+| `sel_ref` | middle of 128 | middle of 490 | falling |
+| `park` | middle of 128, middle of 490 | middle of 383, middle of 499 | falling |
+| `pre` | middle of 491 | middle of 499 | falling |
+| `az_gm` | k = 384 | k = 490 | rising |
 | `rst` | k = 384 | k = 497 | rising |
 | `caz` | k = 384 | k = 498 | rising |
+
+The WLR's auto-zero ends at clock 490 so that the precharge of `inp` lasts 1.6 us (precharge buffer note). `window` has no complement: it is the integration window for the system, and the input may change as it falls.
 
 Note that `park` opens in the middle of clock 383 and not on the rising edge of 384. Keeping `park` on one edge type avoids a gate that merges two flops, and `az_gm` still closes half a clock after `park` opens. The transconductor output floats for that half clock, as it does before k = 0.
 
