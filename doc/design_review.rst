@@ -45,7 +45,7 @@ covers it. Benches are named as in ``signoff/corlex.toml``.
      - A span scale taken from an assumed n_p of 1.31 gives 175 to 183 codes.
      - Serious
      - alpha is set from the simulated n_p and V_L.
-     - ``make span-prediction`` against ``converter`` at tt.
+     - ``make span-prediction`` at every corner, against ``converter``.
    * - R6
      - One discarded conversion does not cover the slope mirrors' settling after power-up.
      - Serious
@@ -75,7 +75,7 @@ covers it. Benches are named as in ``signoff/corlex.toml``.
      - Falling input steps were untested.
      - Minor
      - vin is budgeted at 1 pF with the bench source.
-     - A falling sequence as a make target outside CI (not yet run).
+     - ``converter`` row ``input_step_settling`` (see S1), every corner.
    * - R12
      - Comparator delay shifts every code and the residual bench leaves the comparator out.
      - Minor
@@ -90,7 +90,8 @@ covers it. Benches are named as in ``signoff/corlex.toml``.
      - The integrator swing is smallest at slow_cold and its headroom tightest at fast_hot.
      - Minor
      - The swing is budgeted at every corner.
-     - ``integrator`` (swing_mv) at every corner.
+     - ``integrator`` row ``integrator_swing`` (headroom of ``vout`` to VDDA over the real
+       excursion) at every corner; ``converter`` row ``vout_headroom``.
    * - R15
      - A 5% large-signal Gm error over +/-140 mV costs about 10 codes of span.
      - Minor

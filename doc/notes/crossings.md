@@ -4,7 +4,7 @@ The signed-off corners pair slow transistors with the low supply and worst-case 
 
 ## Results
 
-From `make crossings` (`signoff sim sweeps/crossings.toml`), with the cells as they stand after the corners were closed on the schematic:
+From `make crossings` (`signoff sim sweeps/crossings.toml`), on the cells of this tree. The integrator, startup, comparator and amplifier lines were run after the last change to the integrator, and the other benches do not contain it.
 
 | figure (bench) | fast_hot_low | slow_hot_high | slow_cold_bcs | fast_hot_wcs | row |
 |---|---|---|---|---|---|
@@ -21,7 +21,7 @@ From `make crossings` (`signoff sim sweeps/crossings.toml`), with the cells as t
 | I_D against I_P, % (integrator) | +0.051 | +0.009 | -0.003 | +0.058 | within 0.12 |
 | I_B / I_D, nA (startup) | 171 / 83.5 | 130 / 69.7 | 115 / 60.9 | 149 / 73.3 | |
 | I_D settled to 0.05 %, us (startup) | 191 | 243 | 217 | 200 | at most 424 |
-| comparator delay, ns / trip error, LSB / hold move, LSB (comparator) | 20.1 / -0.10 / 0.002 | 33.1 / -0.17 / -0.002 | 43.2 / -0.22 / -0.007 | 18.4 / -0.09 / -0.009 | 60 / 0.3 / 0.3 |
+| comparator delay, ns / trip error, LSB / hold move, LSB (comparator) | 20.1 / -0.10 / 0.002 | 33.3 / -0.17 / -0.003 | 43.0 / -0.22 / -0.006 | 18.5 / -0.09 / -0.008 | 60 / 0.3 / 0.3 |
 | input kick at 2 nA, LSB / buffer input current, pA (kick) | -0.11 / 0.52 | 0.08 / 0.07 | 0.07 / 0.04 | -0.15 / 0.57 | 0.5 / 2 |
 
 Every block works at every crossing, and every row that holds at the signed-off corners holds here too. The Gm flatness of the WLR stays out, as it is at the signed-off corners. The converter itself was not run at the crossings.
