@@ -58,7 +58,7 @@ Every figure below comes from one whole `signoff run signoff/corlex.toml` on thi
 
 The sequencer passes its self-checking testbench and its Icarus reset test with no unknown output (`sequencer`). Three planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
 
-The fast_hot span is the main open row. The scale n_p / (K alpha) comes out 6.4% high there from the log pair and the WLR alone, which the window allows, but alpha falls by a further 7.4% in the slope chain (`make span-prediction`: 204.8, 191.0, 203.3 and 233.3 codes). The span scale note has the breakdown. The converter at seven inputs gives an end-point INL of 4.7 LSB at tt (`make transfer`, recorded in the transfer note).
+The fast_hot span is the main open row. The scale n_p / (K alpha) comes out 6.4% high there from the log pair and the WLR alone, which the window allows, but alpha falls by a further 7.4% in the slope chain (`make span-prediction`: 204.8, 191.0, 203.3 and 233.3 codes at tt, slow_cold, slow_hot and fast_hot). The span scale note has the breakdown and two recorded attempts. The converter at seven inputs gives an end-point INL of 4.7 LSB at tt (`make transfer`, recorded in the transfer note).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the WLR, log-pair and slope-source noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, and the held null-loop term from a .noise of the closed null loop. The integrating amplifier's and the comparator's own noise are not in it.
 

@@ -21,9 +21,21 @@ Before the slope chain was rebuilt, alpha was 0.538 at tt and 0.533 at fast_hot 
 
 The rebuilt slope chain sets I_P from `ibias_slope` through a single 6/75 um diode segment against units of eight such segments in series. The stack carries slightly less than an eighth of the diode's current at fast_hot, which takes 5 % off alpha there (slope alpha-chain note).
 
+## Attempt 2: a gate diode of eight slope units
+
+The single 6/75 um diode MG0 was replaced by eight slope units in parallel (eight series segments of 48/75 um with eight fingers), so that the diode and I_P are the same device at the same current density. The ratio of the drain currents then held, but alpha fell further at fast_hot, because the gate line `nsg` draws a gate current that grows with its area and with temperature, and that current is taken from the boost current before the diode sees it (slope gate-current note).
+
+| figure (`startup` bench) | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| alpha, single-segment diode | 0.528 | 0.531 | 0.533 | 0.488 |
+| alpha, diode of eight units | 0.518 | 0.529 | 0.526 | 0.452 |
+| id_settle_us, diode of eight units | 407 | 395 | 470 | 385 |
+
+The eight-unit diode adds 28,800 um2 to the line, so the line settles at 470 us (slow_hot) against 424 us, and the `integrator` bench found no end of de-integration at fast_hot, nominal and in nine of ten samples. A follower that supplies the line's gate current from VDDA restored alpha on an operating-point run (I_P / `ibias_slope` 0.499 at tt, 0.491 at fast_hot) but fell into a limit cycle on the `startup` bench at every corner. The cell was returned to the single-segment diode, so the table at the top still holds.
+
 ## Next
 
-- Make the diode of the slope chain from the same eight-segment units as I_P and I_D, so that the ratio is one of identical devices at every corner, and make the WLR tail copy and the slope reference copies in the bias cell of one unit geometry.
-- Then centre alpha at tt and check slow_cold (about -5.4 %) against fast_hot (about +6.4 %) on the converter.
+- Supply the gate current of `nsg` from outside the diode branch with a loop that starts cleanly (slope gate-current note), and keep the eight-unit diode only if its settling can be brought under 424 us.
+- Then centre alpha at tt with the slope reference copy in the bias cell and check slow_cold (about -5.4 %) against fast_hot (about +6.4 %) on the converter.
 
 The `span` row stays pending with its figures until then.
