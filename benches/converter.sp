@@ -61,7 +61,8 @@ foreach edge 5 6 7 8
 end
 
 * STEP TIMING
-* Each change must land in the first microsecond after a window falls.
+* The lag of each change after its window falls is printed, so that a shift of the sequencer's
+* timing against the stimulus shows; no row holds it.
 meas tran fall5 when v(window) = $&half fall = 5
 meas tran fall6 when v(window) = $&half fall = 6
 meas tran fall7 when v(window) = $&half fall = 7

@@ -177,9 +177,10 @@ module corlex_seq #(
   // before its partner closes. park therefore opens in the middle of clock
   // 383. sel_ref lets go of inp in the middle of clock 490, once the offset
   // is held, and pre drives inp to the level of vin from the middle of
-  // clock 491 to the middle of clock 499. The WLR's input nodes need more
-  // than a microsecond to follow inp at 2 nA, so the precharge takes the
-  // last clocks of auto-zero rather than only the three before sel_in.
+  // clock 491, a whole clock later, to the middle of clock 499. The WLR's
+  // input nodes need more than a microsecond to follow inp at 2 nA, so the
+  // precharge takes the last clocks of auto-zero rather than only the three
+  // before sel_in.
   logic ref_next, park_next, pre_next;
 
   always_comb begin
