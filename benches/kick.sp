@@ -28,7 +28,8 @@ xwlr vdda 0 inp inn gm_out naz vrst ibias_wlr wlr
 xbias vdda 0 ibias_wlr ibias_amp ibias_slope ibias_cmp ibias_pre vrst vdump bias
 xamp_load ibias_amp ibias_amp 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 xcmp_load ibias_cmp ibias_cmp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xslope_load ibias_slope ibias_slope 0 0 sg13_lv_nmos w=3u l=200u ng=2 m=1
+* the integrator takes ibias_slope into MS0 (1/67 um), whose cascode leaves its gate level as a diode's
+xslope_load ibias_slope ibias_slope 0 0 sg13_lv_nmos w=1u l=67u ng=1 m=1
 cw_vin vin 0 30f
 cw_inp inp 0 15f
 cw_inn inn 0 15f

@@ -68,12 +68,12 @@ C {lab_pin.sym} 1980 200 0 0 {name=l32 lab=pb}
 C {lab_pin.sym} 2020 170 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 2020 200 0 1 {name=l34 lab=vdda}
 T {WLR tail reference, 1:1} 2040 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP4 w=2.15u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP4 w=2.125u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=ibias_slope}
 C {lab_pin.sym} -20 400 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 20 370 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 20 400 0 1 {name=l38 lab=vdda}
-T {slope reference, 1.075 times the WLR tail: sets alpha for a 200-code span at tt} 40 340 0 0 0.2 0.2 {}
+T {slope reference, 1.0625 times the WLR tail: centres the span between slow_cold and fast_hot} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP5 w=4u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=ibias_amp}
 C {lab_pin.sym} 380 400 0 0 {name=l40 lab=pb}

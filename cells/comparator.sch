@@ -122,27 +122,49 @@ C {lab_pin.sym} 300 1000 0 0 {name=l67 lab=pbias}
 C {lab_pin.sym} 340 1030 0 0 {name=l68 lab=s2}
 C {lab_pin.sym} 340 1000 0 1 {name=l69 lab=vdda}
 T {second stage load, 240 nA} 360 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 970 0 0 {name=l70 lab=s3}
-C {lab_pin.sym} 620 1000 0 0 {name=l71 lab=s2}
-C {lab_pin.sym} 660 1030 0 0 {name=l72 lab=vssa}
-C {lab_pin.sym} 660 1000 0 1 {name=l73 lab=vssa}
-T {third stage, a copy of the second, so it sits at its own trip point} 680 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MG3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 970 0 0 {name=l74 lab=vdda}
-C {lab_pin.sym} 940 1000 0 0 {name=l75 lab=pbias}
-C {lab_pin.sym} 980 1030 0 0 {name=l76 lab=s3}
-C {lab_pin.sym} 980 1000 0 1 {name=l77 lab=vdda}
-T {third stage load, 240 nA} 1000 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MO0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 970 0 0 {name=l78 lab=out}
-C {lab_pin.sym} 1260 1000 0 0 {name=l79 lab=s3}
-C {lab_pin.sym} 1300 1030 0 0 {name=l80 lab=vssa}
-C {lab_pin.sym} 1300 1000 0 1 {name=l81 lab=vssa}
-T {output inverter, minimum length: its threshold sits above s3 in az, which limits the crowbar current} 1320 950 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MO1 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l82 lab=vdda}
-C {lab_pin.sym} -20 1200 0 0 {name=l83 lab=s3}
-C {lab_pin.sym} 20 1230 0 0 {name=l84 lab=out}
-C {lab_pin.sym} 20 1200 0 1 {name=l85 lab=vdda}
-T {output inverter, the rising edge} 40 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1000 0 0 {name=C3 l=7u w=7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 640 970 0 0 {name=l70 lab=s2}
+C {lab_pin.sym} 640 1030 0 0 {name=l71 lab=g3}
+T {third-stage offset storage, 74 fF, the smallest MIM} 680 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1000 0 0 {name=MG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 970 0 0 {name=l72 lab=vdda}
+C {lab_pin.sym} 940 1000 0 0 {name=l73 lab=g3}
+C {lab_pin.sym} 980 1030 0 0 {name=l74 lab=s3}
+C {lab_pin.sym} 980 1000 0 1 {name=l75 lab=vdda}
+T {third stage, PMOS: its stored level lies above that of s2, so g3 stays above ground while s2 is low in the hold. Minimum size loads s2 least} 1000 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MG3 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 970 0 0 {name=l76 lab=s3}
+C {lab_pin.sym} 1260 1000 0 0 {name=l77 lab=ibias}
+C {lab_pin.sym} 1300 1030 0 0 {name=l78 lab=vssa}
+C {lab_pin.sym} 1300 1000 0 1 {name=l79 lab=vssa}
+T {third stage load, about 250 nA in az at tt} 1320 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MZ4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l80 lab=mid3}
+C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=az_b}
+C {lab_pin.sym} 20 1230 0 0 {name=l82 lab=s3}
+C {lab_pin.sym} 20 1200 0 1 {name=l83 lab=vdda}
+T {third-stage az switch, outer half: s3 reaches vdda in the hold} 40 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MZ5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1170 0 0 {name=l84 lab=g3}
+C {lab_pin.sym} 300 1200 0 0 {name=l85 lab=az_b}
+C {lab_pin.sym} 340 1230 0 0 {name=l86 lab=mid3}
+C {lab_pin.sym} 340 1200 0 1 {name=l87 lab=vdda}
+T {third-stage az switch, inner half: in the hold its gate is at vdda and mid3 at ground, with g3 between them} 360 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1200 0 0 {name=MZ6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1170 0 0 {name=l88 lab=mid3}
+C {lab_pin.sym} 620 1200 0 0 {name=l89 lab=az_b}
+C {lab_pin.sym} 660 1230 0 0 {name=l90 lab=vssa}
+C {lab_pin.sym} 660 1200 0 1 {name=l91 lab=vssa}
+T {holds mid3 at ground outside az, so no leakage of MZ4 reaches g3} 680 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 0 {name=l92 lab=vdda}
+C {lab_pin.sym} 940 1200 0 0 {name=l93 lab=s3}
+C {lab_pin.sym} 980 1230 0 0 {name=l94 lab=out}
+C {lab_pin.sym} 980 1200 0 1 {name=l95 lab=vdda}
+T {output stage, a copy of MG2, so out switches with s3 close to its stored level} 1000 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MO0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l100 lab=out}
+C {lab_pin.sym} -20 1400 0 0 {name=l101 lab=ibias}
+C {lab_pin.sym} 20 1430 0 0 {name=l102 lab=vssa}
+C {lab_pin.sym} 20 1400 0 1 {name=l103 lab=vssa}
+T {output sink, 8/3 of the third-stage load: MO1 has about 1 V across it in az. No switch in series, because the node between two devices stalled the converter transient at the trip} 40 1350 0 0 0.15 0.15 {}

@@ -167,19 +167,13 @@ C {lab_pin.sym} 300 800 0 0 {name=l108 lab=pcas}
 C {lab_pin.sym} 340 770 0 0 {name=l109 lab=bpm}
 C {lab_pin.sym} 340 800 0 0 {name=l110 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=MB4 l=10u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {boost mirror output} 680 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 660 830 0 0 {name=l111 lab=bqm}
+T {boost mirror output, no cascode: the thick-oxide gate line sits at 0.71 V at slow_cold} 680 750 0 0 0.15 0.15 {}
+C {lab_pin.sym} 660 830 0 0 {name=l111 lab=nsg}
 C {lab_pin.sym} 620 800 0 0 {name=l112 lab=bd}
 C {lab_pin.sym} 660 770 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 660 800 0 0 {name=l114 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 800 0 0 {name=MB5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {boost mirror output cascode} 1000 750 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 830 0 0 {name=l115 lab=nsg}
-C {lab_pin.sym} 940 800 0 0 {name=l116 lab=pcas}
-C {lab_pin.sym} 980 770 0 0 {name=l117 lab=bqm}
-C {lab_pin.sym} 980 800 0 0 {name=l118 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 800 0 0 {name=MG0 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {slope gate diode, one unit segment at eight slope units (0.5 uA): the 7900 um2 gate line settles within 100 us} 1320 750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 800 0 0 {name=MG0 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {slope gate diode, one unit segment at eight unit currents; thick oxide, because thin oxide leaked 13 % of a unit current at fast_hot} 1320 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 770 0 0 {name=l119 lab=nsgm}
 C {lab_pin.sym} 1260 800 0 0 {name=l120 lab=nsg}
 C {lab_pin.sym} 1300 830 0 0 {name=l121 lab=vssa}
@@ -190,49 +184,49 @@ C {lab_pin.sym} 1620 770 0 0 {name=l123 lab=nsg}
 C {lab_pin.sym} 1580 800 0 0 {name=l124 lab=ncas}
 C {lab_pin.sym} 1620 830 0 0 {name=l125 lab=nsgm}
 C {lab_pin.sym} 1620 800 0 0 {name=l126 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MPU0 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {I_P, one slope unit: eight 6/75 um segments in series, the same segment as the gate diode} 40 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MPU0 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {I_P, one slope unit: eight 20/25 um thick-oxide segments in series, the same segment as the gate diode} 40 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 970 0 0 {name=l127 lab=ipm}
 C {lab_pin.sym} -20 1000 0 0 {name=l128 lab=nsg}
 C {lab_pin.sym} 20 1030 0 0 {name=l129 lab=mpus1}
 C {lab_pin.sym} 20 1000 0 0 {name=l130 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=MPU1 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1000 0 0 {name=MPU1 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 360 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 970 0 0 {name=l131 lab=mpus1}
 C {lab_pin.sym} 300 1000 0 0 {name=l132 lab=nsg}
 C {lab_pin.sym} 340 1030 0 0 {name=l133 lab=mpus2}
 C {lab_pin.sym} 340 1000 0 0 {name=l134 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MPU2 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1000 0 0 {name=MPU2 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 680 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 970 0 0 {name=l135 lab=mpus2}
 C {lab_pin.sym} 620 1000 0 0 {name=l136 lab=nsg}
 C {lab_pin.sym} 660 1030 0 0 {name=l137 lab=mpus3}
 C {lab_pin.sym} 660 1000 0 0 {name=l138 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=MPU3 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1000 0 0 {name=MPU3 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 1000 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 970 0 0 {name=l139 lab=mpus3}
 C {lab_pin.sym} 940 1000 0 0 {name=l140 lab=nsg}
 C {lab_pin.sym} 980 1030 0 0 {name=l141 lab=mpus4}
 C {lab_pin.sym} 980 1000 0 0 {name=l142 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1000 0 0 {name=MPU4 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1000 0 0 {name=MPU4 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 1320 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 970 0 0 {name=l143 lab=mpus4}
 C {lab_pin.sym} 1260 1000 0 0 {name=l144 lab=nsg}
 C {lab_pin.sym} 1300 1030 0 0 {name=l145 lab=mpus5}
 C {lab_pin.sym} 1300 1000 0 0 {name=l146 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=MPU5 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=MPU5 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 1640 950 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 970 0 0 {name=l147 lab=mpus5}
 C {lab_pin.sym} 1580 1000 0 0 {name=l148 lab=nsg}
 C {lab_pin.sym} 1620 1030 0 0 {name=l149 lab=mpus6}
 C {lab_pin.sym} 1620 1000 0 0 {name=l150 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MPU6 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MPU6 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 40 1150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l151 lab=mpus6}
 C {lab_pin.sym} -20 1200 0 0 {name=l152 lab=nsg}
 C {lab_pin.sym} 20 1230 0 0 {name=l153 lab=mpus7}
 C {lab_pin.sym} 20 1200 0 0 {name=l154 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1200 0 0 {name=MPU7 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1200 0 0 {name=MPU7 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {I_P segment} 360 1150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 1170 0 0 {name=l155 lab=mpus7}
 C {lab_pin.sym} 300 1200 0 0 {name=l156 lab=nsg}
@@ -256,49 +250,49 @@ C {lab_pin.sym} 1300 1170 0 0 {name=l167 lab=ipd}
 C {lab_pin.sym} 1260 1200 0 0 {name=l168 lab=ped_b}
 C {lab_pin.sym} 1300 1230 0 0 {name=l169 lab=vdump}
 C {lab_pin.sym} 1300 1200 0 0 {name=l170 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MCU0 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MCU0 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy for I_D, same as I_P} 1640 1150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1170 0 0 {name=l171 lab=cpm}
 C {lab_pin.sym} 1580 1200 0 0 {name=l172 lab=nsg}
 C {lab_pin.sym} 1620 1230 0 0 {name=l173 lab=mcus1}
 C {lab_pin.sym} 1620 1200 0 0 {name=l174 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MCU1 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=MCU1 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 40 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1370 0 0 {name=l175 lab=mcus1}
 C {lab_pin.sym} -20 1400 0 0 {name=l176 lab=nsg}
 C {lab_pin.sym} 20 1430 0 0 {name=l177 lab=mcus2}
 C {lab_pin.sym} 20 1400 0 0 {name=l178 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1400 0 0 {name=MCU2 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1400 0 0 {name=MCU2 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 360 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 1370 0 0 {name=l179 lab=mcus2}
 C {lab_pin.sym} 300 1400 0 0 {name=l180 lab=nsg}
 C {lab_pin.sym} 340 1430 0 0 {name=l181 lab=mcus3}
 C {lab_pin.sym} 340 1400 0 0 {name=l182 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1400 0 0 {name=MCU3 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1400 0 0 {name=MCU3 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 680 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 660 1370 0 0 {name=l183 lab=mcus3}
 C {lab_pin.sym} 620 1400 0 0 {name=l184 lab=nsg}
 C {lab_pin.sym} 660 1430 0 0 {name=l185 lab=mcus4}
 C {lab_pin.sym} 660 1400 0 0 {name=l186 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=MCU4 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1400 0 0 {name=MCU4 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 1000 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 1370 0 0 {name=l187 lab=mcus4}
 C {lab_pin.sym} 940 1400 0 0 {name=l188 lab=nsg}
 C {lab_pin.sym} 980 1430 0 0 {name=l189 lab=mcus5}
 C {lab_pin.sym} 980 1400 0 0 {name=l190 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1400 0 0 {name=MCU5 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1400 0 0 {name=MCU5 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 1320 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 1370 0 0 {name=l191 lab=mcus5}
 C {lab_pin.sym} 1260 1400 0 0 {name=l192 lab=nsg}
 C {lab_pin.sym} 1300 1430 0 0 {name=l193 lab=mcus6}
 C {lab_pin.sym} 1300 1400 0 0 {name=l194 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=MCU6 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1400 0 0 {name=MCU6 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 1640 1350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1370 0 0 {name=l195 lab=mcus6}
 C {lab_pin.sym} 1580 1400 0 0 {name=l196 lab=nsg}
 C {lab_pin.sym} 1620 1430 0 0 {name=l197 lab=mcus7}
 C {lab_pin.sym} 1620 1400 0 0 {name=l198 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MCU7 l=75u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MCU7 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copy segment} 40 1550 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1570 0 0 {name=l199 lab=mcus7}
 C {lab_pin.sym} -20 1600 0 0 {name=l200 lab=nsg}
@@ -364,7 +358,7 @@ C {lab_pin.sym} 1300 1770 0 0 {name=l239 lab=pg}
 C {lab_pin.sym} 1260 1800 0 0 {name=l240 lab=vrst}
 C {lab_pin.sym} 1300 1830 0 0 {name=l241 lab=ft}
 C {lab_pin.sym} 1300 1800 0 0 {name=l242 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MT0 l=38u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MT0 l=12u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {error pair tail, sixteen slope units} 1640 1750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1770 0 0 {name=l243 lab=ft}
 C {lab_pin.sym} 1580 1800 0 0 {name=l244 lab=nsg}

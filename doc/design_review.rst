@@ -176,7 +176,8 @@ checked on the first circuit where a run could show it.
      - Once the early trips and the kick are gone, the fast_hot span exceeds 215 codes.
      - Serious
      - The span is predicted from block figures at every corner and the scale held within 7%
-       of typical before alpha is set.
+       of typical before alpha is set. The slope units and their gate diode are thick-oxide
+       devices, because the gate current of thin oxide took 7% off alpha at fast_hot.
      - ``make span-prediction`` at every corner; the ``span`` row.
    * - S9
      - The bias, headroom and comparator budgets disagreed on the size of I_P at fast and hot

@@ -89,7 +89,7 @@ lappend rows [list cascodes pmos {
     {XM29 pmos 8 3 boost vdda leg_n}
     {XM16 pmos 4 3 turn turn_mirror vrst}
     {DUM  pmos 4 3 vdda vdda vdda}
-} {vrst leg_p leg_n vdda} {vdda boost out src_mirror turn turn_mirror}]
+} {vrst shield leg_p leg_n vdda} {vdda boost out src_mirror turn turn_mirror}]
 
 # Input pair (A, B) and bump pair (C, D), 16 fingers of 10/2 in one row,
 # A B C D D C B A B A D C C D A B, so all four share the row's centroid.
@@ -155,7 +155,7 @@ lappend rows [list output nmos {
     {XM21 nmos 2 2 leg_p nsrc_p vrst}
     {XM20 nmos 2 2 leg_n nsrc_n naz}
     {XM31 nmos 2.5 2 vdda nsrc_n naz}
-} {naz shield turn boost sink_mirror vrst} {vssa turn sink_mirror out boost vdda nsrc_p nsrc_n leg_p leg_n}]
+} {naz shield turn boost sink_mirror shield vrst shield} {vssa turn sink_mirror out boost vdda nsrc_p nsrc_n leg_p leg_n}]
 
 # PLACEMENT
 # uses(band,net) collects the x of every Metal2 drop onto a track
@@ -422,10 +422,15 @@ foreach net [array names bands_of] {
     set bands_of($net) [lsort -unique $bands_of($net)]
 }
 set column_x [expr {$row_left - 3.0}]
-set column_order {vdda vssa leg_p leg_n src_mirror turn_mirror out vrst boost turn src_p src_n
-    bump_src bump_mid deg_p deg_n bump_deg tail ibias ibias_mid tail_mid nsrc_n nsrc_p sink_mirror}
+set column_order {vdda vssa leg_p leg_n src_mirror turn_mirror out shield vrst shield boost turn
+    src_p src_n bump_src bump_mid deg_p deg_n bump_deg tail ibias ibias_mid tail_mid nsrc_n nsrc_p
+    sink_mirror}
+set shield_columns {}
 foreach net $column_order {
-    if {[info exists bands_of($net)] && [llength $bands_of($net)] > 1} {
+    if {$net eq "shield"} {
+        lappend shield_columns $column_x
+        set column_x [expr {$column_x - $column_pitch}]
+    } elseif {[info exists bands_of($net)] && [llength $bands_of($net)] > 1} {
         set column($net) $column_x
         set column_x [expr {$column_x - $column_pitch}]
     }
@@ -444,6 +449,9 @@ foreach key [array names uses] {
     if {[info exists column($base)]} {
         lappend xs $column($base)
     }
+    if {$base eq "vssa"} {
+        lappend xs {*}$shield_columns
+    }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     set ty $track($band,$net)
@@ -453,11 +461,26 @@ foreach key [array names uses] {
         rect via3 [expr {$cx - 0.2}] [expr {$ty - 0.2}] [expr {$cx + 0.2}] [expr {$ty + 0.2}]
         lappend column_ys($base) $ty
     }
+    if {$base eq "vssa"} {
+        foreach cx $shield_columns {
+            rect via3 [expr {$cx - 0.2}] [expr {$ty - 0.2}] [expr {$cx + 0.2}] [expr {$ty + 0.2}]
+        }
+    }
 }
 foreach net [array names column] {
     set cx $column($net)
     set y1 [expr {[tcl::mathfunc::min {*}$column_ys($net)] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$column_ys($net)] + 0.3}]
+    rect m4 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
+}
+
+# VRST SHIELD
+# Two vssa columns flank the vrst column over its whole length and every
+# vssa track reaches them. The vrst column otherwise runs 120 um beside out
+# and boost, which step at the steering edges.
+set y1 [expr {min([tcl::mathfunc::min {*}$column_ys(vrst)], [tcl::mathfunc::min {*}$column_ys(vssa)]) - 0.3}]
+set y2 [expr {max([tcl::mathfunc::max {*}$column_ys(vrst)], [tcl::mathfunc::max {*}$column_ys(vssa)]) + 0.3}]
+foreach cx $shield_columns {
     rect m4 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
 }
 

@@ -29,7 +29,7 @@ The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by tw
 | drawn cell | area | picture |
 |---|---|---|
 | `logpair` | 743 um2 | `doc/layout/logpair.png` |
-| `wlr` | 26,134 um2 | `doc/layout/wlr.png` |
+| `wlr` | 26,863 um2 | `doc/layout/wlr.png` |
 
 ## Results
 

@@ -8,3 +8,6 @@ With the stages matched, fast_hot still gave a delay of -4.6 ns. The comparator 
 
 ## Crowbar current in auto-zero
 The minimum-length second stage stores `s3` near 0.41 V, close to the threshold of a long-channel output inverter. At tt the supply rose from 1.5 uA in the hold to 4.5 uA in auto-zero. The inverter's NMOS is now 0.15/0.13 um, whose higher threshold keeps it nearly off at that level, and the auto-zero supply is 2.6 uA at tt.
+
+## Later change
+Under mismatch the copied third stage missed its trip point by up to 40 mV at `s2`, which spread the delay of ten samples at tt from -35 to +49 ns. The third stage now stores its own trip point and the inverter is replaced by an output stage with a current sink, as described in the note on the trip error under mismatch.

@@ -1,16 +1,24 @@
 # Integrator: I_D to I_P ratio
 
-The slope currents now come from one NMOS gate line `nsg` and a regulated PMOS mirror. I_P and the copy that feeds the PMOS reference are identical units of eight 6/75 um segments in series, each with a 4/8 um cascode. The copy sinks from the PMOS reference drain `dref`. The reference (6/150 um, cascoded) and I_D (the same) share the gate line `pg`, which is not diode-connected. A small error pair (MF0, MF1) compares `dref` with `vrst` and sinks current from a PMOS diode MX0 on `pg`, so the pair drives `pg` in both directions through the 1/gm of that diode, and the gate leakage of both mirror gates is carried by MX0's branch. At DC the current through the reference cascode equals the copy's current by Kirchhoff's law at `dref`, whatever the leakage and the loop gain. CD (12 pF on `dref`) sets the dominant pole.
+The slope currents now come from one NMOS gate line `nsg` and a regulated PMOS mirror. I_P and the copy that feeds the PMOS reference are identical units of eight 20/25 um thick-oxide segments in series, each with a 4/8 um cascode. The copy sinks from the PMOS reference drain `dref`. The reference (6/150 um, cascoded) and I_D (the same) share the gate line `pg`, which is not diode-connected. A small error pair (MF0, MF1) compares `dref` with `vrst` and sinks current from a PMOS diode MX0 on `pg`, so the pair drives `pg` in both directions through the 1/gm of that diode, and the gate leakage of both mirror gates is carried by MX0's branch. At DC the current through the reference cascode equals the copy's current by Kirchhoff's law at `dref`, whatever the leakage and the loop gain. CD (12 pF on `dref`) sets the dominant pole.
 
-| figure (`integrator` bench, schematic) | tt | slow_cold | slow_hot | fast_hot | fast_hot, 1.08 V |
+| figure (`integrator` bench, schematic, thin-oxide units of eight 6/75 um segments) | tt | slow_cold | slow_hot | fast_hot | fast_hot, 1.08 V |
 |---|---|---|---|---|---|
 | ratio error (%) | -0.0005 | -0.0014 | +0.0067 | +0.055 | +0.051 |
 | I_P (nA) | 63.4 | 49.9 | 66.0 | 87.2 | 83.4 |
 | headroom to VDDA (mV) | 462 | 395 | 313 | 412 | 204 |
 
-Ten mismatch samples at tt give a sigma of 0.248 %, thirty give 0.237 % (limit 0.4 %). The gate loop crosses over at 8.6 kHz (tt), 6.3 kHz (slow_cold), 6.6 kHz (slow_hot) and 11.5 kHz (fast_hot) with 67, 72, 72 and 61 degrees of phase margin, from an AC run with the loop broken at the MF0 gate.
+With the thick-oxide units (slope gate-current note) the same bench gives:
 
-The fast_hot error is the drain difference between the bench's measuring point and `dref`. Both currents are read at `vdump`, 12 mV below `vrst` at fast_hot, while `dref` sits at the `vrst` level, and the cascodes there have the least gain.
+| figure (`integrator` bench, schematic, thick-oxide units of eight 20/25 um segments) | tt | slow_cold | slow_hot | fast_hot | fast_hot, 1.08 V |
+|---|---|---|---|---|---|
+| ratio error (%) | -0.0037 | -0.0037 | -0.0060 | -0.0049 | -0.0059 |
+| I_P (nA) | 65.0 | 50.6 | 66.8 | 96.5 | 92.0 |
+| headroom to VDDA (mV) | 459 | 394 | 313 | 391 | 185 |
+
+With the thick-oxide units, ten mismatch samples at tt give a sigma of 0.240 %. Before them, ten samples gave 0.248 % and thirty 0.237 % (limit 0.4 %). With the thin-oxide tail MT0, the gate loop crossed over at 8.6 kHz (tt), 6.3 kHz (slow_cold), 6.6 kHz (slow_hot) and 11.5 kHz (fast_hot) with 67, 72, 72 and 61 degrees of phase margin, from an AC run with the loop broken at the MF0 gate. That AC run has not been repeated with the thick-oxide tail.
+
+The thin-oxide fast_hot error of +0.055 % was the drain difference between the bench's measuring point and `dref`. Both currents are read at `vdump`, 12 mV below `vrst` at fast_hot, while `dref` sits at the `vrst` level, and the cascodes there had the least gain.
 
 ## Earlier attempts
 With the diode-connected first-cut mirror the error was -0.28 % at tt and -0.76 % at fast_hot with 1.08 V, from the gate leakage of the PMOS gates, and ten samples gave a sigma of 0.99 %. Four attempts at driving the gate line failed:

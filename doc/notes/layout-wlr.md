@@ -1,6 +1,6 @@
 # Drawn WLR
 
-The WLR with C_AZ is drawn by `layout/wlr.tcl`, a Magic script on the kit's own `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh` and `cap_cmim` generators, and `make layout` writes `build/layout/wlr.gds`. Magic leaves the rhigh's EXTBlock and nSD out of the GDS, so `layout/rhigh_marks.py` adds them afterwards (0.18 um around the resistor poly, as the kit's own output rules draw them). The cell is 111.0 x 235.5 um (26,134 um2).
+The WLR with C_AZ is drawn by `layout/wlr.tcl`, a Magic script on the kit's own `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh` and `cap_cmim` generators, and `make layout` writes `build/layout/wlr.gds`. Magic leaves the rhigh's EXTBlock and nSD out of the GDS, so `layout/rhigh_marks.py` adds them afterwards (0.18 um around the resistor poly, as the kit's own output rules draw them). The cell is 112.8 x 238.2 um (26,863 um2).
 
 ![Drawn WLR](../layout/wlr.png)
 
@@ -37,19 +37,19 @@ Every row sits inside its own tap ring, p+ on `vssa` in the substrate and n+ on 
 
 ## Wiring
 
-Gates rise on Metal2 to horizontal Metal3 tracks in a band above their row, and sources and drains fall on Metal2 to a band below it. A net with tracks in more than one band also has a vertical Metal4 column at the left of the array (21 columns), joined to each of its tracks by a Via3. No Metal5 or TopMetal1 crosses a device.
+Gates rise on Metal2 to horizontal Metal3 tracks in a band above their row, and sources and drains fall on Metal2 to a band below it. A net with tracks in more than one band also has a vertical Metal4 column at the left of the array (21 columns, and two `vssa` shield columns), joined to each of its tracks by a Via3. The `vrst` column has a `vssa` column on each side over its whole length (vrst coupling note). No Metal5 or TopMetal1 crosses a device.
 
 - `inp` and `inn` share two gate tracks above the input row, each between two `vssa` tracks. Over the left half of the row `inp` takes the near track and `inn` the far one, and between the eighth and ninth fingers they change places (`inn` on Metal2, `inp` over it on Metal4). Both inputs therefore have four short and four long gate stubs and the same neighbours. The row's other nets are on its source and drain band below.
 - `naz` runs on one track from the gates of XM20 and XM31 to a via stack between the output row and C_AZ, and on TopMetal1 from there onto the top plate. The track lies between the output row's tap ring and a `vssa` shield track, which also carries the Metal5 tab of the bottom plate.
 - The ports are labelled in the top cell, on Metal4 on their column (`vdda`, `vssa`, `out`, `vrst`, `ibias`) or on Metal3 at the left end of their only track (`inp`, `inn`, `naz`).
 
-The extracted wiring capacitance is 1,145 fF in all. On the three nets that the converter cares most about:
+The extracted wiring capacitance is 1,197 fF in all. On the three nets that the converter cares most about:
 
 | net | total | to vssa | to the other input | largest other |
 |---|---|---|---|---|
 | inp | 41.54 fF | 31.29 fF | 1.23 fF | 2.25 fF (each of leg_p, src_p, bump_mid, bump_src) |
 | inn | 41.71 fF | 31.47 fF | 1.23 fF | 2.25 fF (each of leg_n, src_n, bump_mid, vdda) |
-| naz | 10.53 fF | 9.99 fF | | 0.25 fF (nsrc_n) |
+| naz | 10.21 fF | 9.66 fF | | 0.25 fF (nsrc_n) |
 
 The 0.17 fF left between the inputs is the difference between the two crossover paths. The extracted C on `naz` (`cnaz_pf` of the `wlr` bench) is 9.6 fF above the schematic's at tt.
 

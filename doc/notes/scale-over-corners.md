@@ -33,9 +33,23 @@ The single 6/75 um diode MG0 was replaced by eight slope units in parallel (eigh
 
 The eight-unit diode adds 28,800 um2 to the line, so the line settles at 470 us (slow_hot) against 424 us, and the `integrator` bench found no end of de-integration at fast_hot, nominal and in nine of ten samples. A follower that supplies the line's gate current from VDDA restored alpha on an operating-point run (I_P / `ibias_slope` 0.499 at tt, 0.491 at fast_hot) but fell into a limit cycle on the `startup` bench at every corner. The cell was returned to the single-segment diode, so the table at the top still holds.
 
-## Next
+## Attempt 3: a thick-oxide gate line
 
-- Supply the gate current of `nsg` from outside the diode branch with a loop that starts cleanly (slope gate-current note), and keep the eight-unit diode only if its settling can be brought under 424 us.
-- Then centre alpha at tt with the slope reference copy in the bias cell and check slow_cold (about -5.4 %) against fast_hot (about +6.4 %) on the converter.
+The loss is gate current through thin oxide, so the slope units, the gate diode MG0 and the error-pair tail MT0 are now thick-oxide NMOS (`sg13_hv_nmos`), which draws no measurable gate current at fast_hot. A unit is eight 20/25 um segments in series, and MG0 is one such segment, so the diode is still one segment at eight unit currents. The line sits higher (0.59 V at fast_hot, 0.71 V at slow_cold), so the boost mirror's output cascode MB5 is gone. The PMOS output MB4 then runs at 0.37 V of drain voltage at slow_cold against the 0.40 V of its diode, and the ratio holds without it (slope gate-current note).
 
-The `span` row stays pending with its figures until then.
+| figure (`startup` bench) | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| alpha, thin-oxide line | 0.528 | 0.531 | 0.533 | 0.488 |
+| alpha, thick-oxide line, MP4 2.15 um | 0.547 | 0.545 | 0.546 | 0.546 |
+| predicted span (`make span-prediction` figures) | 197.6 | 186.2 | 198.6 | 208.8 |
+
+Alpha now moves by 0.4 % over the corners, and the predicted spread (slow_cold -5.8 %, fast_hot +5.7 % of tt) is the one that n_p / K gives. The slope reference copy MP4 in the bias cell was then narrowed from 2.15 to 2.125 um to centre it, which raises every span by about 1.2 %.
+
+| figure, final cell | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| alpha (`startup` bench) | 0.541 | 0.539 | 0.540 | 0.540 |
+| id_settle_us (`startup` bench) | 186 | 260 | 222 | 133 |
+| codes 2 nA / 63 nA / 2 uA (`converter` bench, drawn core) | 32 / 128 / 232 | 37 / 128 / 225 | 31 / 128 / 232 | 28 / 128 / 239 |
+| span (`converter` bench, drawn core) | 200 | 188 | 201 | 211 |
+
+The span now holds 185 to 215 at every corner with about 1.7 % to spare at each end. The stretch goal (192 to 208) is still missed at slow_cold and fast_hot, because the two ends lie 12 % apart (n_p / K) against the 8.3 % that the goal allows.

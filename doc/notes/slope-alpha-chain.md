@@ -1,6 +1,6 @@
 # Slope currents: I_P against ibias_slope
 
-I_P is half of `ibias_slope` by geometry: MS0 to MB0 is 1 to 4 with the same 1 um fingers, the PMOS boost mirror is 1 to 1 with cascodes on both sides, and the gate diode MG0 is one 6/75 um segment while each unit is eight of them in series. The cascodes of the chain run at the current density of the unit cascodes, so the segments see the same drain voltage.
+I_P is half of `ibias_slope` by geometry: MS0 to MB0 is 1 to 4 with the same 1 um fingers, the PMOS boost mirror is 1 to 1, and the gate diode MG0 is one 20/25 um thick-oxide segment while each unit is eight of them in series (slope gate-current note). The cascodes of the chain run at the current density of the unit cascodes, so the segments see the same drain voltage.
 
 ## What failed
 The first boost chain used a 4/50 um gate diode with single 4/400 um units. The `integrator` bench at tt gave I_P = 82.2 nA instead of 63.6 nA (+29 %). A DC run of the two devices alone gave eight units 1.27 (tt), 1.42 (slow_cold), 1.31 (slow_hot) and 1.12 (fast_hot) times the 4/50 um device's current, so the length dependence of the threshold also moved alpha by 12 % between corners. A series stack of eight 4/50 um segments gave 0.99, 0.99, 1.00 and 0.97, and the units are now built that way.
