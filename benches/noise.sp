@@ -55,8 +55,9 @@ vdeint deint 0 0
 vdeint_b deint_b 0 {vddd}
 vrst_ctl rst 0 0
 vrst_ctl_b rst_b 0 {vddd}
-vcaz caz 0 0
-vcaz_b caz_b 0 {vddd}
+* The comparator sits in its own auto-zero, so that its stored nodes have a DC path.
+vcaz caz 0 {vddd}
+vcaz_b caz_b 0 0
 
 * Probe for the null-loop conductance, zero in every other run, and the nominal input of the
 * noise runs, which only their output spectra use.

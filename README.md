@@ -37,28 +37,33 @@ Every figure below comes from one whole `signoff run signoff/corlex.toml` on thi
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| code at 2 nA / 63 nA / 2 uA | 30 / 128 / 235 | 36 / 128 / 226 | 30 / 128 / 233 | 17 / 128 / 250 | monotonic | `converter` |
-| span (codes) | 205 | 190 | 203 | **233** | 185 to 215 | `converter` |
+| code at 2 nA / 63 nA / 2 uA | 32 / 128 / 232 | 37 / 128 / 225 | 31 / 128 / 232 | 28 / 128 / 239 | monotonic | `converter` |
+| span (codes) | 200 | 188 | 201 | 211 | 185 to 215 | `converter` |
 | code at 63 nA | 128 | 128 | 128 | 128 | 125 to 131 | `converter` |
-| `vin` error after a step from 2 uA to 2 nA (LSB) | -0.09 | -0.04 | -0.24 | -0.24 | within 0.5 | `converter` |
-| input current error before the window (%) | 0.002 | 0.001 | 0.001 | 0.008 | at most 1 | `converter` |
-| `vout` headroom at 2 uA (mV) | 482 | 416 | 333 | 433 | at least 150 | `converter` |
-| residual at Iin = Iref, 10 seeds (LSB) | | -0.41 to 1.10 (both slow corners) | | | within 3 | `residual` |
-| residual, nominal devices (LSB) | | 0.03 | 0.08 | | within 0.5 | `residual` |
-| input kick at 2 nA (LSB) | 0.04 | 0.11 | 0.12 | -0.19 | within 0.5 | `kick` |
-| offset-loop phase margin (deg) | 82.9 | 84.5 | 83.3 | 80.7 | at least 55 | `offset_loop` |
+| `vin` error after a step from 2 uA to 2 nA (LSB) | -0.09 | -0.04 | -0.24 | -0.22 | within 0.5 | `converter` |
+| input current error before the window (%) | 0.001 | 0.000 | 0.002 | 0.010 | at most 1 | `converter` |
+| `vout` headroom at 2 uA (mV) | 478 | 414 | 332 | 410 | at least 150 | `converter` |
+| residual at Iin = Iref, 10 seeds (LSB) | | -0.75 to 0.81 (both slow corners) | | | within 3 | `residual` |
+| residual, nominal devices (LSB) | | 0.01 | 0.03 | | within 0.5 | `residual` |
+| input kick at 2 nA (LSB) | 0.04 | 0.11 | 0.05 | -0.19 | within 0.5 | `kick` |
+| offset-loop phase margin (deg) | 83.1 | 84.6 | 83.4 | 81.0 | at least 55 | `offset_loop` |
 | integrator phase margin (deg) | 88.6 | 96.2 | 89.8 | 78.7 | at least 55 | `integrator_amp` |
-| comparator delay (ns) | 31.7 | 53.5 | 38.4 | 17.3 | at most 60 | `comparator` |
-| I_D against I_P (%) | 0.000 | -0.001 | 0.007 | 0.055 | within 0.12 | `integrator` |
-| stored WLR offset after four auto-zeros (LSB) | 0.0000 | 0.023 | 0.001 | 0.0000 | at most 0.1 | `null_settle` |
+| comparator delay (ns) | 34.1 | 55.6 | 39.4 | 18.2 | at most 60 | `comparator` |
+| comparator trip error (LSB) | -0.17 | -0.28 | -0.20 | -0.09 | within 0.3 | `comparator` |
+| comparator trip error, 10 samples (LSB) | -0.19 to -0.13 | | | | within 0.3 | `comparator` |
+| I_D against I_P (%) | -0.004 | -0.004 | -0.006 | -0.005 | within 0.12 | `integrator` |
+| I_D against I_P, 10 samples, sigma (%) | 0.24 | | | | at most 0.4 | `integrator` |
+| I_D settled after power-up (us) | 186 | 260 | 222 | 133 | at most 424 | `startup` |
+| stored WLR offset after four auto-zeros (LSB) | 0.0001 | 0.023 | 0.001 | 0.0000 | at most 0.1 | `null_settle` |
 | bias start-up from a 10 us ramp | starts | starts | starts | starts | starts | `startup` |
-| input noise, 27 C / 85 C (LSB rms) | 0.338 / 0.324 | | | | at most 0.4 | `noise` (estimate from .noise) |
-| analog power (uW) | 9.44 | | | | at most 20 | `power` |
-| logic power (uW) | 0.009 | | | | reported | `power` (output cells only; the RTL runs in d_cosim) |
+| input noise, 27 C / 85 C (LSB rms) | 0.336 / 0.318 | | | | at most 0.4 | `noise` (estimate from .noise) |
+| `vrst` move over a conversion (uV) | 78.6 | | | | at most 120 | `power` |
+| analog power (uW) | 9.92 | | | | at most 20 | `power` |
+| logic power (uW) | 0.011 | | | | reported | `power` (output cells only; the RTL runs in d_cosim) |
 
 The sequencer passes its self-checking testbench and its Icarus reset test with no unknown output (`sequencer`). Three planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
 
-The fast_hot span is the main open row. The scale n_p / (K alpha) comes out 6.4% high there from the log pair and the WLR alone, which the window allows, but alpha falls by a further 7.4% in the slope chain (`make span-prediction`: 204.8, 191.0, 203.3 and 233.3 codes at tt, slow_cold, slow_hot and fast_hot). The span scale note has the breakdown and two recorded attempts. The converter at seven inputs gives an end-point INL of 4.7 LSB at tt (`make transfer`, recorded in the transfer note).
+The span holds at every corner. Its spread between slow_cold and fast_hot (12 %) is what the log pair and the WLR give (n_p / K), and the slope units are thick-oxide devices so that alpha stays within 0.5 % over the corners (span scale note). The stretch goal of 192 to 208 codes is missed at slow_cold and fast_hot. The converter at seven inputs gives an end-point INL of 4.3 LSB at tt, most of it from the log diode's moderate inversion at 2 uA (`make transfer`, recorded in the transfer note). The WLR's Gm flatness (5.5 % at tt against 2 %) stays open after three recorded attempts.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the WLR, log-pair and slope-source noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, and the held null-loop term from a .noise of the closed null loop. The integrating amplifier's and the comparator's own noise are not in it.
 

@@ -7,3 +7,6 @@ The `noise` bench holds the summing node through an ammeter and reads the curren
 - With the reset open, the amplifier output rested at a rail but kept some gain, so vrst's noise came back through C_INT as current. vout is now held too, and the amplifier's and comparator's own noise are left out of the figure.
 
 With these, the bench prints 0.49 LSB rms at 27 C and 0.47 LSB at 85 C. The held null-loop term is 0.40 LSB of it, close to the six times kT/C of C_AZ that the design review predicted.
+
+## Comparator outside its auto-zero
+With the comparator's stored third stage, the bench's first operating point (auto-zero state, comparator not in its own auto-zero) converged only through ngspice's transient fallback, because `g3` then has no DC path. The whole run gave 0.302 LSB at 27 C from that point. The comparator, which only loads `vrst` here, now sits in its own auto-zero, every operating point converges by gmin or source stepping, and the figure is 0.336 LSB at 27 C and 0.318 LSB at 85 C (`noise` bench, tt).
