@@ -39,7 +39,7 @@ Each attempt was run on the `comparator` bench (schematic).
 
 The first attempt removed the spread but left every sample late, because `s3` had to fall from its stored 0.81 V to the inverter's threshold near 0.54 V. In the second the 1/0.5 um PMOS gates loaded `s2` and `s3` and slowed both stages. Minimum-size devices brought the delay back to that of the former cell. The third-stage load sets the trade between delay and supply. A 2/2 um load (about 340 nA in az at tt) gave 54.4 ns at slow_cold and 2.28 uA in the hold at tt, and a 1/2 um load gave 57.8 ns and 2.05 uA. We kept 1.5/2 um, which a scratch copy of the bench with a meter in its source puts at 243 nA in az and 286 nA in the hold at tt.
 
-The plain sink of the third attempt drew 1.0 uA from the trip to the next az at tt and gave an analog power of 9.92 uW on the `power` bench at tt. A sink of 3/2 um left `out` at 0.42 V in az in one of ten samples at tt, and one of 2/2 um left the nominal at 0.51 V, which the logic buffer behind it would see as a level between the rails. An az pull-down on `out` with the 2/2 um sink held az clean but let `out` rise to 0.96 V between the opening of az and the start of integration. An NMOS gated by `s3` in place of the sink held `out` low until `s3` had fallen far (52 ns at tt), and a 1/1 um one in series loaded `s3` (78 ns at tt). The minimum-size series device of the fourth attempt cost 1.1 ns at slow_cold against the plain sink and saved 0.3 uA after the trip at tt, but the node between it and the sink stalled the whole converter. `make transfer` at tt stopped at 775.7 us with a timestep too small on `vdda`, as `s3` fell through 0.9 V at the trip of the 63 nA conversion. Saved waveforms showed nothing wrong in the circuit up to that point. With 1 fF of wiring on the cell's new nodes the same run went through (INL 4.33 LSB), and so did it with the series device removed, so the cell keeps the plain sink of the third attempt.
+The plain sink of the third attempt drew 1.0 uA from the trip to the next az at tt and gave an analog power of 9.92 uW on the `power` bench at tt. A sink of 3/2 um left `out` at 0.42 V in az in one of ten samples at tt, and one of 2/2 um left the nominal at 0.51 V, which the logic buffer behind it would see as a level between the rails. An az pull-down on `out` with the 2/2 um sink held az clean but let `out` rise to 0.96 V between the opening of az and the start of integration. An NMOS gated by `s3` in place of the sink held `out` low until `s3` had fallen far (52 ns at tt), and a 1/1 um one in series loaded `s3` (78 ns at tt). The minimum-size series device of the fourth attempt cost 1.1 ns at slow_cold against the plain sink and saved 0.3 uA after the trip at tt, but the node between it and the sink stalled the whole converter. `make transfer` at tt stopped at 775.7 us with a timestep too small on `vdda`, as `s3` fell through 0.9 V at the trip of the 63 nA conversion. Saved waveforms of `vdda`, `cmp` and the comparator's inner nodes showed an ordinary trip up to that point. With 1 fF of wiring on the cell's new nodes the same run went through (INL 4.33 LSB), and so did it with the series device removed, so the cell keeps the plain sink of the third attempt.
 
 ## Results
 From the `comparator` bench (schematic) with the final cell.
