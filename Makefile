@@ -7,7 +7,7 @@ CORNERS := tt,slow_cold,slow_hot,fast_hot
 CELLS := logpair wlr integrator comparator bias switches precharge
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist test conversion span-prediction logpair-sweep crossings transfer clean
+.PHONY: all netlist test conversion span-prediction logpair-sweep crossings transfer model-params-case datasheet-plots clean
 
 all: netlist sequencer-cosim layout
 
@@ -21,6 +21,7 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 
 include mk/logic.mk
+include mk/flow.mk
 include mk/layout.mk
 
 # TESTS
@@ -57,6 +58,16 @@ crossings: all
 transfer: all
 	signoff sim sweeps/transfer.toml transfer --corner tt,slow_cold,fast_hot --out build/transfer > build/transfer.log
 	cat build/transfer.log
+
+# BLOCK PARAMETERS AT TT FOR THE SEQUENCER BENCH
+# The model bench writes them; the copy in tests/cases is regenerated only by this target.
+model-params-case: all
+	-signoff sim signoff/corlex.toml model --corner tt --out build/model_case > build/model_case.log
+	cp build/model_case/spec/model/tt/model_params.txt tests/cases/model_params_tt.txt
+
+# DATASHEET PLOTS FROM THE LAST WHOLE SIGN-OFF RUN
+datasheet-plots:
+	PYTHONPATH=python $(PYTHON) -m corlex.datasheet_plots build/signoff/corlex/spec doc/datasheet
 
 clean:
 	rm -rf build

@@ -105,6 +105,7 @@ let offset_lsb = trip_error_mv / lsb_mv
 let hold_move_lsb = (trip_error_mv - trip_error_ref_mv) / lsb_mv
 let excursion_mv = 1000 * (peak_b - stored_b)
 let hold_us = 1e6 * (tout_b - 14.2u)
+let hold_ref_us = 1e6 * (tout_a - 3.2u)
 let supply_na = 1e9 * icmp_hold
 let supply_az_na = 1e9 * icmp_az
 echo "delay_ns = $&delay_ns"
@@ -116,6 +117,7 @@ echo "offset_lsb = $&offset_lsb"
 echo "hold_move_lsb = $&hold_move_lsb"
 echo "excursion_mv = $&excursion_mv"
 echo "hold_us = $&hold_us"
+echo "hold_ref_us = $&hold_ref_us"
 echo "supply_na = $&supply_na"
 echo "supply_az_na = $&supply_az_na"
 .endc

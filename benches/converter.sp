@@ -7,7 +7,10 @@ Corlex converter: settling conversions, then 2 nA, 63 nA, 2 uA and 2 nA again
 * 5, 6 and 7 falls, which gives the diode 74 us before the next integration.
 vtarget target 0 pwl(0 2 450.5u 2 450.6u 63 550.5u 63 550.6u 2000 650.5u 2000 650.6u 2)
 
-.option method=gear reltol=1e-4
+* rshunt keeps the slow_hot run going through the trip of the 63 nA conversion, where it stopped
+* with a time step too small. It draws at most 0.13 pA from a node, which moves the comparator's
+* 74 fF storage node by at most 0.14 mV over its 77 us hold.
+.option method=gear reltol=1e-4 rshunt=1e13
 .control
 set num_threads=1
 save v(vddd) v(vdda) v(window) v(vin) v(xanalog.vout) i(vmeter_in)

@@ -79,6 +79,10 @@ meas tran vstart find v(vout) at=3.55u
 meas tran vpeak max v(vout) from=3.6u to=40u
 meas tran idump_int avg i(vmeter_dump) from=10u to=28u
 meas tran idump_deint avg i(vmeter_dump) from=35u to=70u
+meas tran vsum_start find v(vsum) at=6u
+meas tran vout_early find v(vout) at=6u
+meas tran vsum_end find v(vsum) at=29.1u
+meas tran vout_end find v(vout) at=29.1u
 meas tran tcross when v(vout)=vstart fall=1 td=29.3u
 meas tran ttrip when v(cmp)=$&half rise=1 td=29.3u
 
@@ -88,6 +92,7 @@ let headroom_mv = 1000 * (vsupply - vpeak)
 let id_na = -1e9 * idump_int
 let ip_na = 1e9 * idump_deint
 let ratio_err_pct = 100 * (id_na - ip_na) / ip_na
+let amp_gain_db = 20 * log10(abs((vout_end - vout_early) / (vsum_end - vsum_start)))
 let deint_us = 1e6 * (tcross - 29.2u)
 let trip_us = 1e6 * (ttrip - 29.2u)
 echo "swing_mv = $&swing_mv"
@@ -97,5 +102,6 @@ echo "id_na = $&id_na"
 echo "ratio_err_pct = $&ratio_err_pct"
 echo "deint_us = $&deint_us"
 echo "trip_us = $&trip_us"
+echo "amp_gain_db = $&amp_gain_db"
 .endc
 .end

@@ -1,4 +1,4 @@
-Corlex input kick at 2 nA: precharge of inp and the closing of sel_in
+Corlex input kick: precharge of inp and the closing of sel_in
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -6,8 +6,10 @@ vsupply_a vdda_src 0 {vdd}
 rsupply_a vdda_src vdda 5
 vsupply_d vddd 0 {vddd}
 
-* INPUT AT 2 NA
-vtarget target 0 2
+* INPUT LEVEL
+* 2 nA for the kick row. The model bench reruns the deck at other levels through this line.
+.param input_na = 2
+vtarget target 0 {input_na}
 .include $ROOT/benches/include/sources.spice
 
 * LSB SCALE
@@ -69,7 +71,7 @@ xd_int_b int_gm_b sel_bs vddd drive
 .control
 set num_threads=1
 save v(vin) v(inp) v(scale_2n) v(scale_2u) i(vmeter_pre)
-tran 10n 29.8u 0 20n
+tran 10n 29.8u 0 10n
 
 meas tran settled find v(vin) at = 2.4u
 meas tran window_mean avg v(vin) from = 4.2u to = 29.8u

@@ -71,5 +71,20 @@ echo "span_phit = $&span_phit"
 echo "ic_2u = $&ic_2u"
 echo "log_error_2n_codes = $&err_2n_codes"
 echo "log_error_2u_codes = $&err_2u_codes"
+
+* TRANSFER CURVE FOR THE MODEL
+* 51 source settings, 10^0.1 apart about 63 nA. Each line gives the diode's own current, read by
+* the ammeter, and its Vsg. Every op makes a new plot, so the loop counts in a shell variable.
+set step = 0
+while $step < 51
+  let value = 63n * 10^(($step - 25) / 10)
+  alter iin dc = $&value
+  op
+  let current = vmeter_in#branch
+  let vsg = vdda - vin
+  echo "logpair_curve $&current $&vsg"
+  let value = $step + 1
+  set step = $&value
+end
 .endc
 .end

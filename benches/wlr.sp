@@ -87,6 +87,23 @@ let value = 63n - (v(vref) - $rcal)/1e9
 set iref_set = $&value
 alter iref dc = $iref_set
 
+* TRANSFER CURVE FOR THE MODEL
+* 51 source settings, 10^0.1 apart about 63 nA, with inp on vin. Each line gives the diode's own
+* current, vd and the output current. Every op makes a new plot, so the loop counts in a shell
+* variable.
+set step = 0
+while $step < 51
+  let value = 63n * 10^(($step - 25) / 10)
+  alter iin dc = $&value
+  op
+  let current = i(vmeter_in)
+  let vd_level = v(vref) - v(vin)
+  let iout_level = -i(vout)
+  echo "wlr_curve $&current $&vd_level $&iout_level"
+  let value = $step + 1
+  set step = $&value
+end
+
 * ONE INPUT LEVEL AT A TIME
 * Each pass sets the diode current, then reads the output current and the incremental Gm at vd = 0.
 * Every measure starts from zero, so one that fails ends the run in a division by zero instead of

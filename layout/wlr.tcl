@@ -67,6 +67,10 @@ proc finger_row {type w l pattern dummy} {
     set devices [list [list DUM $type $w $l $dummy $dummy $dummy]]
     foreach letter [split $pattern ""] {
         lassign $finger($letter) name left right gate
+        if {$name eq "DUM"} {
+            lappend devices [list DUM $type $w $l $left $right $gate]
+            continue
+        }
         incr count($name)
         lappend devices [list ${name}_$count($name) $type $w $l $left $right $gate]
     }
@@ -91,8 +95,10 @@ lappend rows [list cascodes pmos {
     {DUM  pmos 4 3 vdda vdda vdda}
 } {vrst shield leg_p leg_n vdda} {vdda boost out src_mirror turn turn_mirror}]
 
-# Input pair (A, B) and bump pair (C, D), 16 fingers of 10/2 in one row,
-# A B C D D C B A B A D C C D A B, so all four share the row's centroid.
+# Input pair (A, B), bump pair (C, D) and dummies (E), 16 fingers of 10/2 in
+# one row, A B E C C D B A B A E C C E A B. The input pair and the bump's inp
+# device share the row's centroid. The bump is four fingers on inp against
+# one on inn, and that single finger sits next to the centre.
 # inp and inn swap gate tracks at the middle of the row, so each has the
 # near track over one half and the far one over the other, and both have
 # the same stubs. Every input track lies between two vssa tracks.
@@ -100,10 +106,11 @@ set finger(A) {XM4 leg_p src_p inp}
 set finger(B) {XM5 leg_n src_n inn}
 set finger(C) {XM8 bump_mid bump_src inp}
 set finger(D) {XM9 vdda bump_mid inn}
+set finger(E) {DUM vssa vssa vssa}
 array set count {XM4 0 XM5 0 XM8 0 XM9 0}
 set devices {}
 set index 0
-foreach device [finger_row nmos 10 2 ABCDDCBABADCCDAB vssa] {
+foreach device [finger_row nmos 10 2 ABECCDBABAECCEAB vssa] {
     set side [expr {$index <= 8 ? "left" : "right"}]
     set gate [lindex $device 6]
     if {$gate in {inp inn}} {

@@ -41,25 +41,26 @@ module corlex_seq_tb;
   int clocks_unsynced = 0;
 
 
-  // BEHAVIOURAL COMPARATOR
-  real trip_delay = 128.0 * T;  // after the k = 128 rising edge; negative: high from k = 1
-  int idle_mode = 0;            // outside de-integration: 0 unknown, 1 high, 2 low, 3 toggling
-  bit tripped_tb = 1'b0;
+  // ANALOG MODEL
+  // The real-number model of the analog part returns cmp from the sequencer's own controls.
+  // Outside de-integration the comparator is in reset or idle, and its level there is set by
+  // idle_mode (0 unknown, 1 high, 2 low, 3 toggling) to prove that the sequencer ignores it.
+  real iin = 63e-9;
+  logic model_cmp;
+  int idle_mode = 0;
   bit idle_toggle = 1'b0;
-  int generation = 0;
+
+  corlex_model model (
+      .iin(iin),
+      .int_gm(int_gm),
+      .ped(ped),
+      .deint(deint),
+      .rst(rst),
+      .caz(caz),
+      .cmp(model_cmp)
+  );
 
   always #37 idle_toggle = ~idle_toggle;
-
-  // Reset and the end of de-integration bump the generation, so a trip
-  // still pending from an earlier conversion is dropped.
-  task automatic schedule_trip(input int mine, input real wait_ns);
-    fork
-      begin
-        #(wait_ns);
-        if (mine == generation) tripped_tb = 1'b1;
-      end
-    join_none
-  endtask
 
   // Every rising-edge action of the reference sits in this one block, so
   // no other process reads k in the same time step as its update.
@@ -68,11 +69,6 @@ module corlex_seq_tb;
   always @(posedge clk) begin
     if (synced) k = (k + 1) % 500;
     else if (rst_n) clocks_unsynced++;
-    if (synced && k == 128 && trip_delay >= 0) schedule_trip(generation, trip_delay);
-    if (synced && k == 384) begin
-      tripped_tb = 1'b0;
-      generation++;
-    end
     ->tick;
   end
 
@@ -87,7 +83,7 @@ module corlex_seq_tb;
       default: idle_value = idle_toggle;
     endcase
     idle_window = !rst_n || !synced || k < 128 || k > 383;
-    cmp = idle_window ? idle_value : tripped_tb;
+    cmp = idle_window ? idle_value : model_cmp;
   end
 
   // REFERENCE RESULT
@@ -110,6 +106,44 @@ module corlex_seq_tb;
         ref_code  = ref_seen ? ref_sample : 255;
         ref_under = ref_seen && ref_sample == 0;
         ref_over  = !ref_seen;
+      end
+    end
+
+  // MODEL TRANSFER
+  // The code that the model's own transfer gives for the input, the integration time and the
+  // hold that the sequencer produced: the first de-integration sample at or after the predicted
+  // trip. A sample within 1 ps of the trip may go either way and is counted as a tie.
+  localparam real TIE = 0.001;
+  real t_integrate_start, t_integrate, t_stored, t_trip;
+  int want_code = -1, want_sample, ties = 0;
+  bit want_under, want_over, want_seen, want_tie;
+
+  always @(posedge int_gm) t_integrate_start = $realtime;
+  always @(negedge int_gm) t_integrate = $realtime - t_integrate_start;
+  always @(negedge caz) t_stored = $realtime;
+
+  always @(posedge deint)
+    t_trip = $realtime + 1e9 * model.trip_after_deint(iin, 1e-9 * t_integrate,
+                                                     1e-9 * ($realtime - t_stored));
+
+  always @(negedge clk)
+    if (synced) begin
+      if (k == 128) begin
+        want_seen = 1'b0;
+        want_tie = 1'b0;
+        want_sample = 1000;
+      end
+      if (k >= 128 && k <= 383 && !want_seen) begin
+        if ($realtime > t_trip - TIE && $realtime < t_trip + TIE) want_tie = 1'b1;
+        if ($realtime >= t_trip) begin
+          want_seen = 1'b1;
+          want_sample = k - 128;
+        end
+      end
+      if (k == 383) begin
+        want_code  = want_seen ? want_sample : 255;
+        want_under = want_seen && want_sample == 0;
+        want_over  = !want_seen;
       end
     end
 
@@ -165,8 +199,8 @@ module corlex_seq_tb;
   int published = 0;            // conversions published since reset
   logic [7:0] held_code = 8'd0;
   logic held_under = 1'b0, held_over = 1'b0, held_valid = 1'b0;
-  int want_code = -1;           // explicit expectation for the running conversion
-  bit want_under, want_over;
+  bit codes_seen[256];
+  bit under_seen = 1'b0, over_seen = 1'b0;
 
   // CHECKS AT EVERY QUARTER CLOCK
   task automatic check_outputs(input bit low_half);
@@ -204,9 +238,13 @@ module corlex_seq_tb;
     if (code !== 8'(ref_code) || under !== ref_under || over !== ref_over)
       fail($sformatf("code %0d under %b over %b, reference %0d under %b over %b", code, under,
                      over, ref_code, ref_under, ref_over));
-    if (want_code >= 0 && (code !== 8'(want_code) || under !== want_under || over !== want_over))
-      fail($sformatf("code %0d under %b over %b, expected %0d under %b over %b (trip %.1f ns)",
-                     code, under, over, want_code, want_under, want_over, trip_delay));
+    if (want_tie) ties++;
+    else if (code !== 8'(want_code) || under !== want_under || over !== want_over)
+      fail($sformatf("code %0d under %b over %b, model transfer %0d under %b over %b at %.4g A",
+                     code, under, over, want_code, want_under, want_over, iin));
+    codes_seen[code] = 1'b1;
+    if (under) under_seen = 1'b1;
+    if (over) over_seen = 1'b1;
     published++;
     if (valid !== (published > SETTLE))
       fail($sformatf("valid = %b in conversion %0d after reset", valid, published));
@@ -243,24 +281,17 @@ module corlex_seq_tb;
     do @tick; while (!(synced && k == target));
   endtask
 
-  task automatic convert(input real delay, input int expected, input bit exp_under = 1'b0,
-                         input bit exp_over = 1'b0);
+  // Each input is applied after the previous conversion has published, well after its window.
+  task automatic convert(input real current);
+    iin = current;
     wait_k(0);
-    trip_delay = delay;
-    if (delay < 0) tripped_tb = 1'b1;
-    want_code = expected;
-    want_under = exp_under;
-    want_over = exp_over;
     wait_k(386);
   endtask
 
-  task automatic stopped(input real delay, input int expected, input int at_k,
-                         input real after_edge, input real length);
+  task automatic stopped(input real current, input int at_k, input real after_edge,
+                         input real length);
+    iin = current;
     wait_k(0);
-    trip_delay = delay;
-    want_code = expected;
-    want_under = 1'b0;
-    want_over = 1'b0;
     stop_clock(at_k, after_edge, length);
     wait_k(386);
   endtask
@@ -269,8 +300,6 @@ module corlex_seq_tb;
     #(at_ns);
     rst_n = 1'b0;
     powered = 1'b1;
-    generation++;
-    tripped_tb = 1'b0;
     #0.5;
     if (trues() !== RESET_STATE || complements() !== ~RESET_STATE ||
         {code, under, over, valid, window} !== 12'd0)
@@ -299,68 +328,62 @@ module corlex_seq_tb;
   endtask
 
   // TEST SEQUENCE
-  int edges[7] = '{1, 10, 127, 128, 129, 200, 254};
+  // The scan runs from well below 2 nA to well above 2 uA in steps of a third of a code, so
+  // that every code, the under flag and the over flag come up.
+  localparam int SCAN = 700;
+  localparam real SCAN_LOW = 0.3e-9, SCAN_HIGH = 30e-6;
 
   initial begin
-    int c;
+    int missing;
 
     // settling after power-up reset
     apply_reset(30.0, 4);
     for (int n = 0; n < SETTLE + 2; n++) begin
       idle_mode = n % 4;
-      convert(128.0 * T + 7.0, 128);
+      convert(63e-9);
     end
 
-    // every code, trip placed at varied points inside its own clock
-    for (c = 0; c < 256; c++) begin
-      idle_mode = c % 4;
-      convert((c + ((c * 37) % 81 - 40) / 100.0) * T, c, c == 0, 1'b0);
+    // input scan
+    for (int n = 0; n < SCAN; n++) begin
+      idle_mode = n % 4;
+      convert(SCAN_LOW * $exp($ln(SCAN_HIGH / SCAN_LOW) * n / (SCAN - 1.0)));
     end
-
-    // rounding on both sides of a half clock
-    foreach (edges[i]) begin
-      c = edges[i];
-      convert((c + 0.5) * T - 2.0, c);
-      convert((c + 0.5) * T + 2.0, c + 1);
-    end
-    convert(0.5 * T - 2.0, 0, 1'b1);
-    convert(0.5 * T + 2.0, 1);
-
-    // under-range and over-range
-    convert(-1.0, 0, 1'b1, 1'b0);
-    convert(0.0, 0, 1'b1, 1'b0);
-    convert(255.3 * T, 255, 1'b0, 1'b0);
-    convert(255.7 * T, 255, 1'b0, 1'b1);
-    convert(400.0 * T, 255, 1'b0, 1'b1);
-    convert(1.0e9, 255, 1'b0, 1'b1);
 
     // clock stopped in each phase
-    stopped(90.2 * T, 90, 60, 20.0, 7300.0);
-    stopped(72.0 * T + 3000.0, 72, 200, 50.0, 10000.0);
-    stopped(40.4 * T, 40, 100, 150.0, 5100.0);
-    stopped(140.6 * T, 141, 420, 150.0, 4000.0);
-    convert(3.0 * T, 3);
+    stopped(20e-9, 60, 20.0, 7300.0);
+    stopped(200e-9, 200, 50.0, 10000.0);
+    stopped(6e-9, 100, 150.0, 5100.0);
+    stopped(1e-6, 420, 150.0, 4000.0);
+    convert(63e-9);
 
     // reset during integration, then during de-integration
     wait_k(50);
     apply_reset(61.0, 3);
-    for (int n = 0; n < SETTLE + 1; n++) convert(60.2 * T, 60);
+    for (int n = 0; n < SETTLE + 1; n++) convert(20e-9);
     wait_k(300);
     apply_reset(133.0, 5);
-    for (int n = 0; n < SETTLE + 1; n++) convert(230.9 * T, 231);
+    for (int n = 0; n < SETTLE + 1; n++) convert(1.5e-6);
 
     // short reset pulse in auto-zero
     wait_k(450);
     apply_reset(37.0, 0);
-    for (int n = 0; n < SETTLE + 1; n++) convert(17.0 * T, 17);
+    for (int n = 0; n < SETTLE + 1; n++) convert(3e-9);
+
+    // coverage
+    missing = 0;
+    foreach (codes_seen[c]) if (!codes_seen[c]) missing++;
+    if (missing > 0) fail($sformatf("%0d codes never published", missing));
+    if (!under_seen) fail("under never set");
+    if (!over_seen) fail("over never set");
 
     wait_k(10);
+    $display("ties = %0d", ties);
     $display("failures = %0d", failures);
     $finish(0);
   end
 
   initial begin
-    #100ms;
+    #200ms;
     fail("time-out");
     $display("failures = %0d", failures);
     $finish(0);

@@ -33,41 +33,52 @@ The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by tw
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/corlex.toml` on this tree, at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). The bench that made each figure is named beside it.
+Every figure below comes from one whole `signoff run signoff/corlex.toml` on this tree, at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). The bench that made each figure is named beside it, and `doc/datasheet.md` gives the same figures as the IP's datasheet.
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| code at 2 nA / 63 nA / 2 uA | 32 / 128 / 232 | 37 / 128 / 225 | 31 / 128 / 232 | 28 / 128 / 239 | monotonic | `converter` |
-| span (codes) | 200 | 188 | 201 | 211 | 185 to 215 | `converter` |
+| code at 2 nA / 63 nA / 2 uA | 29 / 128 / 229 | 34 / 128 / 222 | 28 / 128 / 229 | 24 / 128 / 236 | monotonic | `converter` |
+| span (codes) | 200 | 188 | 201 | 212 | 185 to 215 | `converter` |
 | code at 63 nA | 128 | 128 | 128 | 128 | 125 to 131 | `converter` |
 | `vin` error after a step from 2 uA to 2 nA (LSB) | -0.09 | -0.04 | -0.24 | -0.22 | within 0.5 | `converter` |
-| input current error before the window (%) | 0.001 | 0.000 | 0.002 | 0.010 | at most 1 | `converter` |
-| `vout` headroom at 2 uA (mV) | 478 | 414 | 332 | 410 | at least 150 | `converter` |
-| residual at Iin = Iref, 10 seeds (LSB) | | -0.75 to 0.81 (both slow corners) | | | within 3 | `residual` |
+| input current error before the window (%) | 0.004 | 0.003 | 0.002 | 0.019 | at most 1 | `converter` |
+| `vout` headroom at 2 uA (mV) | 473 | 410 | 327 | 402 | at least 150 | `converter` |
+| model DNL, 1024-point ramp (LSB) | 0.22 | 0.11 | 0.21 | 0.24 | at most 0.5 | `model` |
+| model INL, 1024-point ramp (LSB) | 2.22 | 1.14 | 1.77 | 2.27 | at most 3 | `model` |
+| model monotonic, seven inputs | 1 | 1 | 1 | 1 | 1 | `model` |
+| model span against the converter's at tt (codes) | 200 against 200 | | | | within 3 | `model`, `converter` |
+| residual at Iin = Iref, 10 seeds (LSB) | | -0.75 to 0.80 (both slow corners) | | | within 3 | `residual` |
 | residual, nominal devices (LSB) | | 0.01 | 0.03 | | within 0.5 | `residual` |
-| input kick at 2 nA (LSB) | 0.04 | 0.11 | 0.05 | -0.19 | within 0.5 | `kick` |
-| offset-loop phase margin (deg) | 83.1 | 84.6 | 83.4 | 81.0 | at least 55 | `offset_loop` |
+| input kick at 2 nA (LSB) | 0.08 | 0.19 | 0.17 | -0.31 | within 0.5 | `kick` |
+| offset-loop phase margin (deg) | 83.4 | 84.8 | 83.7 | 81.3 | at least 55 | `offset_loop` |
 | integrator phase margin (deg) | 88.6 | 96.2 | 89.8 | 78.7 | at least 55 | `integrator_amp` |
-| comparator delay (ns) | 34.1 | 55.6 | 39.4 | 18.2 | at most 60 | `comparator` |
-| comparator trip error (LSB) | -0.17 | -0.28 | -0.20 | -0.09 | within 0.3 | `comparator` |
+| comparator delay (ns) | 33.8 | 54.5 | 39.1 | 18.4 | at most 60 | `comparator` |
+| comparator trip error (LSB) | -0.17 | -0.27 | -0.20 | -0.09 | within 0.3 | `comparator` |
 | comparator trip error, 10 samples (LSB) | -0.19 to -0.13 | | | | within 0.3 | `comparator` |
 | I_D against I_P (%) | -0.004 | -0.004 | -0.006 | -0.005 | within 0.12 | `integrator` |
 | I_D against I_P, 10 samples, sigma (%) | 0.24 | | | | at most 0.4 | `integrator` |
-| I_D settled after power-up (us) | 186 | 260 | 222 | 133 | at most 424 | `startup` |
-| stored WLR offset after four auto-zeros (LSB) | 0.0001 | 0.023 | 0.001 | 0.0000 | at most 0.1 | `null_settle` |
+| I_D settled after power-up (us) | 182 | 251 | 215 | 130 | at most 424 | `startup` |
+| stored WLR offset after four auto-zeros (LSB) | 0.0001 | 0.024 | 0.001 | 0.0001 | at most 0.1 | `null_settle` |
 | bias start-up from a 10 us ramp | starts | starts | starts | starts | starts | `startup` |
-| input noise, 27 C / 85 C (LSB rms) | 0.336 / 0.318 | | | | at most 0.4 | `noise` (estimate from .noise) |
-| `vrst` move over a conversion (uV) | 78.6 | | | | at most 120 | `power` |
-| analog power (uW) | 9.92 | | | | at most 20 | `power` |
-| logic power (uW) | 0.011 | | | | reported | `power` (output cells only; the RTL runs in d_cosim) |
+| input noise, 27 C / 85 C (LSB rms) | 0.330 / 0.312 | | | | at most 0.4 | `noise` (estimate from .noise) |
+| `vrst` move over a conversion (uV) | 81.1 | | | | at most 120 | `power` |
+| analog power (uW) | 10.0 | | | | at most 20 | `power` |
+| sequencer testbench failures / unknown outputs after reset | 0 / 0 | | | | 0 | `sequencer` |
+| sequencer setup / hold slack, worse of slow and fast, 5 % derate (ns) | 4.57 / 0.13 | | | | at least 0 | `flow` |
+| sequencer route violations | 0 | | | | 0 | `flow` |
+| logic power at 5 MHz, typical library (uW) | 18.4 | | | | reported | `flow` |
 
-The sequencer passes its self-checking testbench and its Icarus reset test with no unknown output (`sequencer`). Three planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
+The `model` bench runs the `logpair`, `wlr`, `integrator`, `comparator` and `kick` decks again at its corner, on the same cells, takes the model's parameters from their logs (`python/corlex/model_params.py`) and runs the real-number model (`model/corlex_model.sv`) under the sequencer RTL in Icarus. The kick deck runs there at seven input levels, so the model carries the precharge's remaining disturbance of `vin` against the input current. At tt its seven codes are the converter's own.
 
-The span holds at every corner. Its spread between slow_cold and fast_hot (12 %) is what the log pair and the WLR give (n_p / K), and the slope units are thick-oxide devices so that alpha stays within 0.5 % over the corners (span scale note). The stretch goal of 192 to 208 codes is missed at slow_cold and fast_hot. The converter at seven inputs gives an end-point INL of 4.3 LSB at tt, most of it from the log diode's moderate inversion at 2 uA (`make transfer`, recorded in the transfer note). The WLR's Gm flatness (5.5 % at tt against 2 %) stays open after three recorded attempts.
+The sequencer's testbench runs around the model, with the model's parameter file from the `model` bench at tt kept in `tests/cases/`. It checks every code against the code that the model's transfer gives for the integration and hold that the sequencer produced, scans the input from 0.3 nA to 30 uA so that every code, `under` and `over` come up, and stops the clock and resets in each phase. The sequencer goes through the kit's OpenROAD flow with one script (`flow/run.sh`) and is timed by OpenSTA on the routed block, one Liberty corner at a time.
+
+Four planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`), the WLR's bump device on `inn` wired to `inp` in the schematic and the layout script (`model_dnl`, 0.64 LSB at tt) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
+
+The span holds at every corner. Its spread between slow_cold and fast_hot (12 %) is what the log pair and the WLR give (n_p / K), and the slope units are thick-oxide devices so that alpha stays within 0.5 % over the corners (span scale note). The stretch goal of 192 to 208 codes is missed at slow_cold and fast_hot. The model's INL was 4.8 LSB at tt with a symmetric bump pair, most of it from the log diode's moderate inversion at 2 uA. The bump pair now has four fingers on `inp` against one on `inn`, which tilts the WLR's Gm against the diode and brings the INL to 2.3 LSB at worst (model INL note). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.5 to 20.4 % against 2 %), a row that stays open.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the WLR, log-pair and slope-source noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, and the held null-loop term from a .noise of the closed null loop. The integrating amplifier's and the comparator's own noise are not in it.
 
-Every open row, with its figure and reason, is listed in `signoff/pending`, as are the parts not built yet: the real-number model, the logic flow, the datasheet and the model-moving circuit fault.
+Every open row, with its figure and reason, is listed in `signoff/pending`.
 
 ## Use
 
@@ -88,7 +99,10 @@ Runs outside CI, whose results are recorded in `doc/notes/`:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | crossings |
 | `make logpair-sweep` | the log diode geometry sweep | log pair geometry |
 | `make layout-picture` | the pictures of the drawn core | |
+| `make flow` | the sequencer through the kit's OpenROAD flow, without the timing report | |
+| `make model-params-case` | the model bench at tt, whose parameter file the sequencer testbench reads from `tests/cases/model_params_tt.txt` | |
+| `make datasheet-plots` | the datasheet's plots from the last whole sign-off run | |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, xschem, Magic, Netgen, KLayout (and its Python module in `$PYTHON_EXE`), Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` builds everything from source and then runs `signoff run` whole on `signoff/core.toml` (the drawn core: DRC, LVS, extraction and one row on each drawn cell) and on `signoff/corlex.toml` (every bench and row of the converter). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, xschem, Magic, Netgen, KLayout (and its Python module in `$PYTHON_EXE`), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not install, since it does not redraw them. `.ci/run` builds everything from source and then runs `signoff run` whole on `signoff/core.toml` (the drawn core: DRC, LVS, extraction and one row on each drawn cell) and on `signoff/corlex.toml` (every bench and row of the converter). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

@@ -1,0 +1,148 @@
+# Corlex datasheet
+
+Corlex is a logarithmic current-to-digital converter for IHP SG13G2. It converts an input current of 2 nA to 2 uA into an 8-bit code at 10 kS/s, about 0.3 dB per code, from a 5 MHz clock. The code is linear in ln(Iin), and an input equal to the 63 nA reference gives code 128.
+
+The converter is a dual-slope integrator behind a pair of PMOS log diodes. The input current and the reference each flow through their own diode, and a wide-linear-range transconductor (WLR) turns the difference of the two gate voltages into a current. For 128 clocks that current and a pedestal I_P charge C_INT. A de-integration current I_D equal to I_P then discharges it, and the count until the comparator trips is the code:
+
+    code = 128 (1 + Gm Vd / I_D),    Vd = V(vref) - V(vin) = n_p phiT ln(Iin / Iref)
+
+I0 cancels between the diodes, phiT in the WLR (its Gm is I_B / (K phiT)), and the bias current in the ratio of I_D to the WLR tail. Offsets are stored in sequence: the WLR nulls its own output on C_AZ with both inputs on the reference diode, the integrator is reset, and the comparator stores its own trip level last. Nothing is trimmed.
+
+## Block diagram
+
+```
+           VDDA
+  Iin  ->  [PMOS diode] vin ---+ sel_in                      I_P sink     I_D source
+                               |   >-- inp                       |  ped        |  deint
+  Iref ->  [PMOS diode] vref --+-+-- inn  [ WLR ]-- gm_out --+---+------+------+----> vdump
+                               |    ^       ^                |  int_gm |        (buffer at vrst)
+         [precharge] pre ------+----+ naz --+--- az_gm ------+         v
+                                   [C_AZ]                     vsum -+-[C_INT]-+- vout --[comparator]-- cmp
+                                                                    +--[amp]--+   (vout - vsum against
+                                                          vrst ----+  (rst shorts C_INT)  its stored level)
+  [constant-gm bias + start-up] --> I_B, I_P, I_D, amplifier, comparator and precharge bias, vrst, vdump
+  [sequencer] --> phases, non-overlap, delayed auto-zero, precharge, window, counter, code, valid
+```
+
+| block | contents |
+|---|---|
+| log pair | two sg13_lv PMOS diodes from VDDA, each two 40/0.5 um segments in series, drawn in common centroid |
+| WLR | NMOS input pair with diode degeneration and a bump pair (four fingers on `inp`, one on `inn`), cascoded output, null pair on C_AZ (1 pF) |
+| integrator | amplifier with C_INT (12 pF) in feedback, reset switch, thick-oxide I_P sink and I_D source steered between `vsum` and `vdump` |
+| comparator | auto-zeroed stages with offset storage on coupling capacitors, reads `vout - vsum` against the level it stores |
+| bias | constant-gm core with start-up, `vrst` and `vdump` buffers |
+| precharge | NMOS-input buffer of `vin` that drives `inp` during clocks 491 to 499 |
+| sequencer | synthesised logic on sg13g2_stdcell |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| `vdda`, `vssa` | supply | analog supply and ground |
+| `vddd`, `vssd` | supply | logic supply and ground |
+| `vin` | analog input | the input current is drawn from this node, 2 nA to 2 uA |
+| `vref` | analog input | the reference current is drawn from this node, 63 nA |
+| `clk` | input | 5 MHz clock |
+| `rst_n` | input | asynchronous reset, low active; the sequencer restarts in auto-zero |
+| `code[7:0]` | output | result, registered once a conversion, clock 384 |
+| `valid` | output | high from the fifth conversion after reset |
+| `under` | output | the comparator was high at the first de-integration sample (code 0) |
+| `over` | output | no trip by clock 383 (code 255) |
+| `window` | output | high during the integration, clocks 0 to 127; the input may change as it falls |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| `vdda`, `vddd` | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 85 | C |
+| clock | | 5 | | MHz |
+| input current | 2 | | 2000 | nA |
+| reference current | | 63 | | nA |
+| source shunt at `vin` and `vref` | 1 | | | GOhm |
+| source capacitance at `vin` | | | 0.5 | pF |
+
+The input must be steady while `window` is high. A change should land just after `window` falls, which leaves the input diode 74 us to settle before the next integration.
+
+## Electrical characteristics
+
+Minimum, typical and maximum are taken over the four corners of the specification: tt (1.2 V, 27 C), slow_cold (slow, 1.08 V, 0 C), slow_hot (slow, 1.08 V, 85 C) and fast_hot (fast, 1.08 V, 85 C). Typical is tt. Each figure comes from one whole `signoff run signoff/corlex.toml`. The run column says what was simulated: "extracted" is a transistor bench with the drawn core extracted and every other block from its schematic with estimated wire loads, "schematic" is a transistor bench without the core, and "model" is the real-number model with that corner's parameters from the block benches.
+
+| parameter | min | typ | max | unit | run |
+|---|---|---|---|---|---|
+| resolution | | 8 | | bits | |
+| conversion rate | | 10 | | kS/s | |
+| code at 2 nA | 24 | 29 | 34 | | extracted, `converter` |
+| code at 63 nA | 128 | 128 | 128 | | extracted, `converter` |
+| code at 2 uA | 222 | 229 | 236 | | extracted, `converter` |
+| span, 2 nA to 2 uA | 188 | 200 | 212 | codes | extracted, `converter` |
+| step at tt, 60 dB over the span | | 0.30 | | dB/code | extracted, `converter` |
+| DNL, 1024-point ramp | 0.11 | 0.22 | 0.24 | LSB | model |
+| INL, 1024-point ramp | 1.14 | 2.22 | 2.27 | LSB | model |
+| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.75 | | 0.80 | LSB from 128 | extracted, `residual` |
+| input-referred noise, 27 C and 85 C at tt | | 0.33 / 0.31 | | LSB rms | extracted, `noise` (estimate) |
+| `vin` error after a step from 2 uA to 2 nA | -0.24 | -0.09 | -0.04 | LSB | extracted, `converter` |
+| error of the diode current before each window, 2 nA to 2 uA | 0.002 | 0.004 | 0.019 | % | extracted, `converter` |
+| mean `vin` error at 2 nA from the precharge | -0.31 | 0.08 | 0.19 | LSB | extracted, `kick` |
+| current drawn from `vin` by the precharge buffer | 0.04 | 0.12 | 0.64 | pA | schematic, `kick` |
+| analog supply power at tt, 10 kS/s | | 10.0 | | uW | extracted, `power` |
+| logic power at tt, 5 MHz | | 18.4 | | uW | flow, `flow` |
+| first valid code after reset | | 5 | | conversions | sequencer |
+| I_D settled after a 10 us supply ramp | 130 | 182 | 251 | us | schematic, `startup` |
+
+The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error.
+
+The model and the transistors give the same span at tt (200 codes from both).
+
+## Transfer curve
+
+![Code against input current, model at each corner and the converter bench's three inputs](datasheet/transfer.png)
+
+The lines are the model at each corner. The circles are the whole converter on transistors (extracted core) at 2 nA, 63 nA and 2 uA. The step grows slightly from the low end to the top, because the input diode leaves weak inversion near 2 uA. The WLR's bump pair is made asymmetric to take most of that out.
+
+## Linearity
+
+![DNL and INL of the model at each corner](datasheet/linearity.png)
+
+## Conversion timing
+
+One conversion takes 500 clocks (100 us). Integration starts and ends on rising clock edges. Switch pairs that must not overlap move half a clock apart.
+
+| clocks | phase |
+|---|---|
+| 0 to 127 | integration: `inp` on `vin`, WLR and I_P on `vsum`, `window` high |
+| 128 to 383 | de-integration: I_D on `vsum` until the comparator trips; `cmp` is sampled on falling edges |
+| 384 | `code`, `under` and `over` registered |
+| 384 to 489 | auto-zero of the WLR on C_AZ with both inputs on `vref`, integrator reset, comparator reset |
+| 490 to 497 | WLR offset held; `rst` opens at 497 |
+| 491 to 499 | `pre`: the buffer precharges `inp` to `vin` |
+| 498 | comparator stores its level |
+
+![Model conversion at 2 uA and tt: voltage across C_INT and the controls](datasheet/timing.png)
+
+The trip is sampled on the falling edge half a clock after each de-integration edge, so the code is the de-integration time in clocks, rounded to the nearest clock. A comparator already high at the first sample gives code 0 with `under`, and no trip by clock 383 gives 255 with `over`. `valid` stays low for four conversions after reset, while the slope currents and the WLR's stored offset settle.
+
+## Input settling
+
+The converter bench steps the input from 2 uA to 2 nA just after `window` falls and reads `vin` at the start of the next integration against its settled 2 nA level. The error is within 0.5 LSB at every corner (table above). The next window opens 74 us after the step, and the design keeps the input node's time constant at 2 nA (its capacitance times n_p phiT / 2 nA) under about 20 us with the source's 0.5 pF.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise is an estimate. The WLR, log pair and slope sources are taken from a .noise of the integrate state, weighted by the 25.6 us integration window. The noise stored on C_AZ at the end of auto-zero (the kT/C of the null loop, held through the conversion) comes from a .noise of the closed null loop. The two add in power. At tt the held term is 0.22 LSB and the total 0.33 LSB rms at 27 C and 0.31 LSB rms at 85 C, at the worst of 2 nA, 63 nA and 2 uA. The integrating amplifier's and the comparator's own noise are not in the estimate.
+
+## Power
+
+The analog supply draws 10.0 uW at tt and 10 kS/s, with the input and reference currents excluded (`power` bench, one conversion at 63 nA). The sequencer, placed and routed by the kit's OpenROAD flow, takes 18.4 uW at 5 MHz on the typical library (1.2 V, 25 C), nearly all of it in the clock tree and the registers' clock pins (`flow` bench, OpenSTA's report of the routed block). It has 308 cells on 4,948 um2 (the flow's final report), meets setup with 4.57 ns and hold with 0.13 ns to spare at the worse of its slow and fast corners with a 5 % derate, and routes with no violation.
+
+## Layout
+
+The log pair and the WLR with C_AZ are drawn in common centroid. The other blocks are schematics.
+
+| cell | area | picture |
+|---|---|---|
+| log pair | 743 um2 | ![log pair](layout/logpair.png) |
+| WLR with C_AZ | 26,863 um2 | ![WLR](layout/wlr.png) |
+
+## Plots
+
+The PNGs under `doc/datasheet/` are generated by `make datasheet-plots` (`python/corlex/datasheet_plots.py`) from the outputs of the whole sign-off run, and each says so in its footer. The layout pictures come from `make layout-picture`.
