@@ -95,8 +95,11 @@ covers it. Benches are named as in ``signoff/corlex.toml``.
    * - R15
      - A 5% large-signal Gm error over +/-140 mV costs about 10 codes of span.
      - Minor
-     - The WLR target is incremental Gm within 2%.
-     - ``wlr`` (gm_flat_pct) at every corner.
+     - The WLR target was incremental Gm within 2%. The bump pair is now split four to one, so
+       that Gm leans against the log diode's expansion at 2 uA, and the span and the linearity
+       are held at system level.
+     - ``wlr`` (gm_flat_pct, open) at every corner; ``converter`` row ``span``; ``model`` rows
+       ``model_inl`` and ``model_dnl``.
    * - R16
      - The plan's text and diagram disagreed on the direction of I_D.
      - Minor

@@ -41,14 +41,11 @@ def run_deck(name, text, folder):
             open(os.path.join(folder, "run.err"), "w") as err:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                 stderr=err).returncode
-    output = ""
-    for stream in ("run.log", "run.err"):
-        with open(os.path.join(folder, stream)) as handle:
-            text = handle.read()
-        if re.search(r"^\s*Error", text, re.MULTILINE):
-            status = status or 1
-        output += text if stream == "run.log" else ""
-    if status != 0:
+    with open(os.path.join(folder, "run.log")) as handle:
+        output = handle.read()
+    with open(os.path.join(folder, "run.err")) as handle:
+        errors = handle.read()
+    if status != 0 or any(re.search(r"^\s*Error", text, re.MULTILINE) for text in (output, errors)):
         raise RuntimeError(f"{name} run failed, see {folder}/run.log and run.err")
     return output
 

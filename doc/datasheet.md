@@ -66,7 +66,7 @@ The input must be steady while `window` is high. A change should land just after
 
 ## Electrical characteristics
 
-Minimum, typical and maximum are taken over the four corners of the specification: tt (1.2 V, 27 C), slow_cold (slow, 1.08 V, 0 C), slow_hot (slow, 1.08 V, 85 C) and fast_hot (fast, 1.08 V, 85 C). Typical is tt. Each figure comes from one whole `signoff run signoff/corlex.toml`. The run column says what was simulated: "extracted" is a transistor bench with the drawn core extracted and every other block from its schematic with estimated wire loads, "schematic" is a transistor bench without the core, and "model" is the real-number model with that corner's parameters from the block benches.
+Minimum, typical and maximum are taken over the four corners of the specification: tt (1.2 V, 27 C), slow_cold (slow, 1.08 V, 0 C), slow_hot (slow, 1.08 V, 85 C) and fast_hot (fast, 1.32 V, 85 C). Typical is tt. Each figure comes from one whole `signoff run signoff/corlex.toml`. The run column says what was simulated: "extracted" is a transistor bench with the drawn core extracted and every other block from its schematic with estimated wire loads, "model" is the real-number model with that corner's parameters from the block benches, "flow" is the routed sequencer timed by OpenSTA, and "sequencer" is its testbench in Icarus.
 
 | parameter | min | typ | max | unit | run |
 |---|---|---|---|---|---|
@@ -84,11 +84,11 @@ Minimum, typical and maximum are taken over the four corners of the specificatio
 | `vin` error after a step from 2 uA to 2 nA | -0.24 | -0.09 | -0.04 | LSB | extracted, `converter` |
 | error of the diode current before each window, 2 nA to 2 uA | 0.002 | 0.004 | 0.019 | % | extracted, `converter` |
 | mean `vin` error at 2 nA from the precharge | -0.31 | 0.08 | 0.19 | LSB | extracted, `kick` |
-| current drawn from `vin` by the precharge buffer | 0.04 | 0.12 | 0.64 | pA | schematic, `kick` |
+| current drawn from `vin` by the precharge buffer | 0.04 | 0.12 | 0.64 | pA | extracted, `kick` |
 | analog supply power at tt, 10 kS/s | | 10.0 | | uW | extracted, `power` |
 | logic power at tt, 5 MHz | | 18.4 | | uW | flow, `flow` |
 | first valid code after reset | | 5 | | conversions | sequencer |
-| I_D settled after a 10 us supply ramp | 130 | 182 | 251 | us | schematic, `startup` |
+| I_D settled after a 10 us supply ramp | 130 | 182 | 251 | us | extracted, `startup` |
 
 The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error.
 
