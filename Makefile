@@ -7,7 +7,7 @@ CORNERS := tt,slow_cold,slow_hot,fast_hot
 CELLS := logpair wlr integrator comparator bias switches precharge
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: all netlist test conversion span-prediction logpair-sweep crossings transfer model-params-case datasheet-plots clean
+.PHONY: all netlist test conversion span-prediction scale-sources converter-mismatch logpair-sweep crossings transfer model-params-case datasheet-plots clean
 
 all: netlist sequencer-cosim layout
 
@@ -38,6 +38,18 @@ conversion: all
 span-prediction: all
 	-signoff sim signoff/corlex.toml wlr startup --corner $(CORNERS) --out build/prediction > build/prediction.log
 	PYTHONPATH=python $(PYTHON) -m corlex.span_prediction build/prediction/spec --corners $(CORNERS)
+
+# SCALE OVER MISMATCH
+# Each device's one-sigma share of the span, alpha and K on the schematic netlists, and the whole
+# converter with eight samples at the two ends of the spread beside the scale bench's prediction.
+scale-sources: all
+	signoff sim sweeps/scale_sources.toml scale_sources --corner slow_cold --schematic --out build/scale_sources > build/scale_sources.log
+	grep -E '^(nominal|source) ' build/scale_sources/spec/scale_sources/slow_cold/run.log
+
+converter-mismatch: all
+	-signoff sim sweeps/converter_mismatch.toml converter scale --corner slow_cold,fast_hot --samples 8 --seed 11 -j 4 \
+	  --out build/converter_mismatch > build/converter_mismatch.log
+	cat build/converter_mismatch.log
 
 # LOG DIODE GEOMETRY SWEEP
 logpair-sweep:

@@ -80,17 +80,19 @@ C {lab_wire.sym} 60 -230 0 0 {name=l12 lab=sx}
 N 60 -120 60 100 {lab=vssa}
 N 100 -150 440 -150 {lab=nb}
 T {OUTPUT MIRRORS} 1060 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MP3 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MP3 w=8u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 1120 -300 0 1 {name=l14 lab=vdda}
-T {WLR tail reference, 1:1} 1100 -175 0 0 0.2 0.2 {}
+T {WLR tail reference; W/L of MP1
+at 16 times its area, so the
+pair with MP4 holds alpha} 1100 -175 0 0 0.2 0.2 {}
 N 1120 -400 1120 -330 {lab=vdda}
 N 1120 -270 1120 -200 {lab=ibias_wlr}
 N 1120 -200 1160 -200 {lab=ibias_wlr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MP4 w=2.2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MP4 w=8.84u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -300 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} 1320 -300 0 1 {name=l16 lab=vdda}
-T {slope reference, 1.1 times
+T {slope reference, 1.105 times
 the WLR tail: centres the span
 between slow_cold and fast_hot} 1300 -175 0 0 0.2 0.2 {}
 N 1320 -400 1320 -330 {lab=vdda}

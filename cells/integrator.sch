@@ -77,10 +77,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4200 670 2 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 mo
 T {reset switch, small
 to limit injection} 4130 735 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4180 670 0 0 {name=l12 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1190 0 1 {name=MS0 l=67u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1190 0 1 {name=MS0 l=134u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {slope reference, long so that
 ibias_slope sits near 0.4 V and
-the bias output keeps its current} 200 1175 0 1 0.15 0.15 {}
+the bias output keeps its current;
+268 um2 for the slope ratio over mismatch} 200 1175 0 1 0.15 0.15 {}
 C {lab_pin.sym} 300 1190 0 0 {name=l13 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 1090 0 0 {name=MS1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {reference cascode} 200 1085 0 1 0.15 0.15 {}
@@ -106,7 +107,7 @@ C {lab_pin.sym} 900 1090 0 1 {name=l20 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1190 0 0 {name=MS7 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ncas stack, lower diode} 990 1185 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 1190 0 1 {name=l21 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1230 1190 0 0 {name=MB0 l=67u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 1190 0 0 {name=MB0 l=134u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {boost, four references (0.5 uA)} 1340 1185 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1250 1190 0 1 {name=l22 lab=vssa}
 C {lab_pin.sym} 1210 1190 0 0 {name=l23 lab=ibias_slope}
@@ -115,21 +116,23 @@ T {boost cascode, four
 reference cascodes} 1340 1085 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1250 1090 0 1 {name=l24 lab=vssa}
 C {lab_pin.sym} 1210 1090 0 0 {name=l25 lab=ncas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1270 80 0 1 {name=MB2 l=10u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {boost mirror input} 1160 75 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1270 80 0 1 {name=MB2 l=20u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {boost mirror input, 320 um2
+against MB4 for the slope ratio} 1160 75 0 1 0.15 0.15 {}
 C {lab_pin.sym} 1250 80 0 0 {name=l26 lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1230 180 0 0 {name=MB3 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {boost mirror input cascode} 1360 175 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1250 180 0 1 {name=l27 lab=vdda}
 C {lab_pin.sym} 1210 180 0 0 {name=l28 lab=pcas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 80 0 0 {name=MB4 l=10u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 80 0 0 {name=MB4 l=20u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {boost mirror output, no cascode:
 the thick-oxide gate line sits
 at 0.71 V at slow_cold} 1690 70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1600 80 0 1 {name=l29 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1190 0 1 {name=MG0 l=25u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {slope gate diode, one unit segment
-at eight unit currents; thick oxide,
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1190 0 1 {name=MG0 l=50u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {slope gate diode, a unit segment
+at twice its W and L, so four times
+its area, at eight unit currents; thick oxide,
 because thin oxide leaked 13 % of
 a unit current at fast_hot} 1710 1160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1600 1190 0 0 {name=l30 lab=vssa}

@@ -16,16 +16,18 @@ T {WIDE-LINEAR-RANGE TRANSCONDUCTOR} 160 -960 0 0 0.5 0.5 {}
 N 160 -800 3140 -800 {lab=vdda}
 N 160 120 3340 120 {lab=vssa}
 T {BIAS} 160 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 1 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 1 {name=M1 l=72u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 0 0 0 {name=l100 lab=vssa}
-T {ibias diode, lower half of a self-cascode} 315 -10 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -140 0 1 {name=M22 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ibias diode, lower half of a self-cascode;
+W/L 1/6 keeps the gate above 0.1 V at fast_hot,
+864 um2 so the tail ratio holds over mismatch} 315 -10 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -140 0 1 {name=M22 l=1u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -140 0 0 {name=l101 lab=vssa}
 T {upper half, wide so M1 keeps a small Vds} 315 -150 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M2 l=72u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 0 0 1 {name=l102 lab=vssa}
-T {tail I_B, 1:1 copy of M1} 870 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -140 0 0 {name=M23 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail I_B, 1:1 copy of M1, interleaved with it} 870 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -140 0 0 {name=M23 l=1u w=60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -140 0 1 {name=l103 lab=vssa}
 T {tail self-cascode, 1:1 copy of M22} 870 -150 0 0 0.15 0.15 {}
 N 260 -190 400 -190 {lab=ibias}
@@ -44,12 +46,12 @@ N 800 -110 800 -30 {lab=tail_mid}
 C {lab_wire.sym} 800 -70 0 1 {name=l2 lab=tail_mid}
 N 400 30 400 120 {lab=vssa}
 N 800 30 800 120 {lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M3 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 0 0 0 {name=l104 lab=ibias}
 C {lab_pin.sym} 3060 0 0 1 {name=l105 lab=vssa}
 T {null tail, one side; the resistor,
 not this current, sets g_null} 3070 55 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 0 0 0 {name=M24 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 0 0 0 {name=M24 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2640 0 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 2680 0 0 1 {name=l107 lab=vssa}
 T {null tail, reference side} 2690 55 0 0 0.15 0.15 {}
@@ -186,12 +188,13 @@ T {copy of the inn leg, 1:1 with M12} 1810 -785 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -560 0 1 {name=M16 l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 -560 0 0 {name=l127 lab=vdda}
 T {cascode on vrst, matches Vsd of M13} 1810 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 1 {name=M17 l=3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 1 {name=M17 l=12u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 0 0 0 {name=l128 lab=vssa}
-T {turnaround diode} 1790 60 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=M18 l=3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {turnaround diode, 192 um2 so the
+inn leg keeps its share of Gm over mismatch} 1790 60 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=M18 l=12u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 0 0 1 {name=l129 lab=vssa}
-T {output sink, 1:1 with M17} 2075 55 0 0 0.15 0.15 {}
+T {output sink, 1:1 with M17, interleaved} 2075 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -140 0 1 {name=M19 l=3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 -140 0 0 {name=l130 lab=vssa}
 T {regulated cascode,

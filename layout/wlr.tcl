@@ -141,21 +141,36 @@ lappend rows [list diodes_lower nmos {
     {DUM  nmos 12 16 vssa vssa vssa}
 } {vssa deg_n bump_deg deg_p} {vssa deg_n deg_p bump_deg tail}]
 
-# Bias diode, tail and null-tail mirrors
-lappend rows [list mirrors nmos {
-    {XM3  nmos 2 4 nsrc_n vssa ibias}
-    {XM22 nmos 20 1 ibias ibias_mid ibias}
-    {XM1  nmos 4 4 ibias_mid vssa ibias}
-    {XM2  nmos 4 4 tail_mid vssa ibias}
-    {XM23 nmos 20 1 tail tail_mid ibias}
-    {XM24 nmos 2 4 nsrc_p vssa ibias}
-} {ibias} {vssa ibias ibias_mid tail_mid tail nsrc_n nsrc_p}]
+# Bias diode, tail and null-tail mirrors, in two rows. The two fingers of the
+# diode M1 and of the tail M2 cross between the rows (M1 M2 over M2 M1), so
+# the pair shares one centroid in x and in y.
+lappend rows [list mirrors_upper nmos {
+    {XM3    nmos 4 16 nsrc_n vssa ibias}
+    {XM22_1 nmos 15 1 ibias ibias_mid ibias}
+    {XM22_2 nmos 15 1 ibias ibias_mid ibias}
+    {XM1_1  nmos 6 72 ibias_mid vssa ibias}
+    {XM2_1  nmos 6 72 tail_mid vssa ibias}
+    {XM23_1 nmos 15 1 tail tail_mid ibias}
+    {XM23_2 nmos 15 1 tail tail_mid ibias}
+} {ibias} {vssa ibias ibias_mid tail_mid tail nsrc_n}]
+lappend rows [list mirrors_lower nmos {
+    {XM22_3 nmos 15 1 ibias ibias_mid ibias}
+    {XM22_4 nmos 15 1 ibias ibias_mid ibias}
+    {XM2_2  nmos 6 72 tail_mid vssa ibias}
+    {XM1_2  nmos 6 72 ibias_mid vssa ibias}
+    {XM23_3 nmos 15 1 tail tail_mid ibias}
+    {XM23_4 nmos 15 1 tail tail_mid ibias}
+    {XM24   nmos 4 16 nsrc_p vssa ibias}
+} {ibias} {vssa ibias ibias_mid tail_mid tail nsrc_p}]
 
-# Output sink and null pair. naz lies next to the row's tap ring with a vssa
+# Output sink and null pair, the turnaround diode M17 and the sink M18 A B B A.
+# naz lies next to the row's tap ring with a vssa
 # shield track above it, and reaches C_AZ at the right end of the row.
 lappend rows [list output nmos {
-    {XM17 nmos 4 3 turn vssa turn}
-    {XM18 nmos 4 3 sink_mirror vssa turn}
+    {XM17_1 nmos 8 12 turn vssa turn}
+    {XM18_1 nmos 8 12 sink_mirror vssa turn}
+    {XM18_2 nmos 8 12 sink_mirror vssa turn}
+    {XM17_2 nmos 8 12 turn vssa turn}
     {XM19 nmos 4 3 out sink_mirror boost}
     {XM30 nmos 0.5 8 boost vssa sink_mirror}
     {XM32 nmos 2.5 2 vdda nsrc_p vrst}
@@ -386,7 +401,7 @@ add_use $resistor_band vssa $ring_left
 # The MIM stands right of the output row. Its top plate (naz) leaves on
 # TopMetal1 to a via stack onto the naz track, and its bottom plate (vssa)
 # on a Metal5 tab to a stack onto the vssa shield track above naz.
-set mirrors_right [lindex $row_extent(mirrors) 2]
+set mirrors_right [expr {max([lindex $row_extent(mirrors_upper) 2], [lindex $row_extent(mirrors_lower) 2])}]
 lassign $row_extent(output) output_left output_bottom output_right output_top output_gate_band
 set naz_y $track($output_gate_band,naz)
 set shield [lindex $shields($output_gate_band) 0]
