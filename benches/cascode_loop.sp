@@ -1,0 +1,108 @@
+Regulated cascode of the WLR output, Middlebrook double injection at the M19 gate, real neighbours
+.option method=gear reltol=1e-4
+
+* PHASE
+* The output is held by naz in auto-zero, by vsum in integration and by vdump when parked. The
+* integration phase is run at 2 nA, 63 nA and 2 uA, which move the current through M19.
+.param phase = 2
+.param input_na = 63
+.include $ROOT/benches/include/held_phase.spice
+
+* CONVERTER CELLS
+* As in the analog top, with the WLR's copy cut open between the boost node and the M19 gate.
+xlogpair vdda vin vref logpair
+xwlr vdda 0 inp inn gm_out naz vrst ibias_wlr boost boost_gate wlr_open
+xswitches vdda 0 vin vref inp inn gm_out naz vsum vdump
++ sel_in sel_in_b sel_ref sel_ref_b az_gm az_gm_b int_gm int_gm_b park park_b switches
+xintegrator vdda 0 vsum vout vrst vdump rst rst_b ped ped_b deint deint_b
++ ibias_amp ibias_slope integrator
+xprecharge vdda 0 vin inp pre pre_b ibias_pre precharge
+xcomparator vdda 0 vout vsum caz caz_b cmp ibias_cmp comparator
+xbias vdda 0 ibias_wlr ibias_amp ibias_slope ibias_cmp ibias_pre vrst vdump bias
+xcmp_load cmp_load cmp vddd 0 sg13g2_buf_1
+
+* LOOP BREAK
+* The boost node is driven by the M30 drain against the M28 and M29 sources, and the M19 gate is
+* its only gate load, so cutting there leaves the loop single. Both injections go in at the cut,
+* and each side keeps its own loading.
+vinj boost_gate boost dc 0 ac 1
+iinj 0 boost_gate dc 0 ac 0
+
+.control
+set num_threads=1
+save v(boost) v(boost_gate) i(vinj) v(naz) v(vrst) v(vin) v(vref) v(vcal)
+
+* Auto-zero runs first, and the offset that it stores on naz is held in the other phases.
+set phases = ( 2 0 0 0 1 )
+set levels = ( 63 2 63 2000 63 )
+set names = ( autozero integrate_2n integrate_63n integrate_2u parked )
+foreach case 1 2 3 4 5
+  alterparam phase = $phases[$case]
+  alterparam input_na = $levels[$case]
+  reset
+  if $case > 1
+    alter voffset dc = $held
+  end
+
+  * sources corrected for the shunt's share, two passes
+  foreach pass 1 2
+    op
+    let value = $levels[$case]*1n - (v(vin) - v(vcal))/1g
+    alter iin dc = $&value
+    let value = 63n - (v(vref) - v(vcal))/1g
+    alter iref dc = $&value
+  end
+  op
+  if $case = 1
+    let value = v(naz) - v(vrst)
+    set held = $&value
+  end
+
+  * voltage injection
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 10m 1g
+  let tv = -v(boost)/v(boost_gate)
+  set voltage_plot = $curplot
+
+  * current injection
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 10m 1g
+  let iy = -i(vinj)
+  let ti = -iy/(iy + 1)
+
+  let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let tmag = abs(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tmag=1 fall=1
+  meas ac ph_ugf find tph when tmag=1 fall=1
+  meas ac dc_gain find tmag at=10m
+  meas ac dc_phase find tph at=10m
+  let value = 180 + ph_ugf
+  echo "phase_margin_$names[$case]_deg = $&value"
+  let ugf_case = ugf/1e3
+  echo "ugf_$names[$case]_khz = $&ugf_case"
+  let gain_case = 20*log10(dc_gain)
+  echo "loop_gain_$names[$case]_db = $&gain_case"
+  echo "loop_phase_low_$names[$case]_deg = $&dc_phase"
+  if $case = 1
+    set worst = 1000
+  end
+  if value < $worst
+    set worst = $&value
+    set worst_ugf = $&ugf_case
+    set worst_gain = $&gain_case
+  end
+end
+
+* FIGURES
+* The row takes the worst case. A loop phase near 0 at 10 mHz shows that the feedback is negative.
+let held_offset_mv = 1000*$held
+echo "held_offset_mv = $&held_offset_mv"
+echo "phase_margin_deg = $worst"
+echo "ugf_khz = $worst_ugf"
+echo "loop_gain_db = $worst_gain"
+.endc
+
+.end
