@@ -34,17 +34,21 @@ alter iin dc = $iset
 op
 
 * AUTO-ZERO
-* inp is put on vref, and three Newton steps on naz null the output current at the vrst level,
-* which is the level that C_AZ holds. The output conductance's share of the difference between
-* the naz and vrst levels is below a picoampere.
+* inp is put on vref, and Newton steps on naz null the output current at the vrst level, which
+* is the level that C_AZ holds. The output conductance's share of the difference between the naz
+* and vrst levels is below a picoampere. A null that has not converged in eight steps voids the
+* run through an undefined vector, since every figure below depends on it.
 let value = v(vin) - v(vref)
 set vd_null = $&value
 alter vd dc = $vd_null
 set pass = 0
-while $pass < 3
+while $pass < 8
   op
   let value = -i(vout)
   set inull = $&value
+  if abs($inull) < 0.1p
+    break
+  end
   let value = $vr + 1m
   alter vnaz dc = $&value
   op
@@ -56,7 +60,10 @@ while $pass < 3
   let value = $pass + 1
   set pass = $&value
 end
-op
+if abs($inull) > 1p
+  echo "the null did not converge: $inull A"
+  let void = null_not_converged
+end
 let value = -i(vout)
 set iout_null = $&value
 let value = i(vmeter_wlr)

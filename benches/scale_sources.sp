@@ -104,10 +104,13 @@ foreach device $devices
   set vr = $vr0
   alter vnaz dc = $vr
   set pass = 0
-  while $pass < 3
+  while $pass < 8
     op
     let value = -i(vout)
     set inull = $&value
+    if abs($inull) < 0.1p
+      break
+    end
     let value = $vr + 1m
     alter vnaz dc = $&value
     op
@@ -119,7 +122,10 @@ foreach device $devices
     let value = $pass + 1
     set pass = $&value
   end
-  op
+  if abs($inull) > 1p
+    echo "the null did not converge: $inull A"
+    let void = null_not_converged
+  end
   let value = i(vmeter_wlr)
   set ib = $&value
   let value = i(vmeter_deint)
