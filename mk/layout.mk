@@ -2,6 +2,12 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+# The GDS fixes and the pictures need KLayout's Python module, which comes with the Python
+# that PYTHON_EXE names.
+define need_klayout_python
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: it must name the Python that has the klayout module"; exit 1; }
+endef
 LAYOUTS := build/layout/logpair.gds build/layout/wlr.gds
 
 .PHONY: layout
@@ -24,6 +30,7 @@ build/layout/%.gds: layout/%.tcl
 
 # Magic writes rhigh without its EXTBlock and nSD, so both are added to the GDS.
 build/layout/wlr.gds: layout/wlr.tcl layout/rhigh_marks.py
+	$(need_klayout_python)
 	$(magic_gds)
 	$(KLAYOUT_PYTHON) layout/rhigh_marks.py $@
 
@@ -31,5 +38,6 @@ build/layout/wlr.gds: layout/wlr.tcl layout/rhigh_marks.py
 .PHONY: layout-picture
 
 layout-picture: build/layout/logpair.gds build/layout/wlr.gds
+	$(need_klayout_python)
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/logpair.gds doc/layout/logpair.png
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/wlr.gds doc/layout/wlr.png

@@ -16,7 +16,7 @@ xcomparator vdda vssa vout vsum caz caz_b cmp ibias_cmp comparator
 xbias vdda vssa ibias_wlr ibias_amp ibias_slope ibias_cmp ibias_pre vrst vdump bias
 
 * ESTIMATED WIRE LOADS
-* Until the core is drawn: 0.2 fF/um of routing on the lengths of the floorplan estimate.
+* The estimated routes between cells, until the top is drawn: 0.2 fF/um on the floorplan's lengths.
 cw_vin vin vssa 30f
 cw_vref vref vssa 30f
 cw_inp inp vssa 15f
