@@ -218,3 +218,54 @@ checked on the first circuit where a run could show it.
      - The bench reads the return of ``vout - vsum``, which the comparator sees. What remains
        is the I_D to I_P ratio.
      - ``residual`` at both slow corners, 10 seeds.
+   * - T8
+     - Only the null loop and the integrating amplifier showed their stability. The precharge
+       buffer, the slope gate loop that sets I_D (not rerun since its tail became thick-oxide),
+       the ``vdump`` follower and the WLR's regulated cascode are feedback loops too.
+     - Minor
+     - A loop-gain bench for each, cut at one gate with the real load by double injection. Each
+       loop holds at least 55 degrees at every corner without a change.
+     - ``slope_loop``, ``vdump_loop``, ``cascode_loop`` and ``precharge_loop``, each with its
+       phase-margin row at every corner.
+   * - T9
+     - The noise estimate left out the integrating amplifier and the comparator.
+     - Minor
+     - Both enter the estimate from their own .noise, and the datasheet says how.
+     - ``noise`` at tt, 27 C and 85 C.
+   * - T10
+     - The comparator's trip error was held over mismatch only at tt, and some samples at
+       slow_cold passed -0.3 LSB.
+     - Minor
+     - The ten-sample row also runs at slow_cold and slow_hot, the residual's corners.
+     - ``comparator`` row ``comparator_offset_mismatch`` at tt, slow_cold and slow_hot.
+   * - T11
+     - The incremental Gm flatness row is missed by design, since the bump pair leans against
+       the log diode's expansion.
+     - Minor
+     - The row keeps its figure and is out of reach with its three recorded attempts.
+       Linearity is held by the model's INL and by the transistor transfer.
+     - ``wlr`` row ``wlr_gm_flatness``; ``model``; ``make transfer``.
+   * - T12
+     - At 2 nA the edges that open the window pull ``vout - vsum`` below its reset level, and
+       the comparator trips for about 0.3 us during integration.
+     - Minor
+     - None needed, since the sequencer reads ``cmp`` only during de-integration. Recorded so
+       that a later change to that gating keeps it harmless.
+     - The sequencer bench's ``cmp`` gating cases.
+   * - T13
+     - The span held only with nominal devices. Ten mismatch samples of the ``scale`` bench at
+       each corner gave 179.5 to 218.5 codes, 7 of 40 outside 185 to 215 (scale matching note),
+       from small mirrors near weak inversion.
+     - Serious
+     - The WLR's tail and turnaround mirrors, the bias outputs that set alpha and the slope
+       chain's mirrors got the gate area that their inversion level needs. The tail mirror's
+       lower half went to W/L 1/6, which also holds its ratio to I_B at fast_hot and centres
+       the span over the corners.
+     - ``scale`` row ``span_mismatch`` (ten samples, every corner); ``make scale-sources``;
+       ``make converter-mismatch``.
+   * - T14
+     - The input kick held only with nominal devices: the precharge buffer's 1/1 um input pair
+       left its offset on ``inp``.
+     - Serious
+     - The precharge buffer was resized at the cause of its offset (precharge mismatch note).
+     - ``kick`` row ``input_kick_mismatch`` (ten samples).
