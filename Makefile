@@ -67,9 +67,12 @@ crossings: all
 	cat build/crossings.log
 
 # TRANSFER AT SEVEN INPUTS
+# Also at the crossing of fast and hot with both supplies at 1.08 V.
 transfer: all
-	signoff sim sweeps/transfer.toml transfer --corner tt,slow_cold,fast_hot --out build/transfer > build/transfer.log
-	cat build/transfer.log
+	signoff sim sweeps/transfer.toml transfer --corner tt,slow_cold,fast_hot -j 3 --out build/transfer > build/transfer.log
+	signoff sim sweeps/transfer.toml transfer --corner fast_hot --at vdd=1.08 --at vddd=1.08 \
+	  --out build/transfer_low > build/transfer_low.log
+	cat build/transfer.log build/transfer_low.log
 
 # BLOCK PARAMETERS AT TT FOR THE SEQUENCER BENCH
 # The model bench writes them; the copy in tests/cases is regenerated only by this target.
@@ -77,9 +80,10 @@ model-params-case: all
 	-signoff sim signoff/corlex.toml model --corner tt --out build/model_case > build/model_case.log
 	cp build/model_case/spec/model/tt/model_params.txt tests/cases/model_params_tt.txt
 
-# DATASHEET PLOTS FROM THE LAST WHOLE SIGN-OFF RUN
+# DATASHEET PLOTS FROM THE LAST WHOLE SIGN-OFF RUN AND THE LAST TRANSFER RUN
 datasheet-plots:
-	PYTHONPATH=python $(PYTHON) -m corlex.datasheet_plots build/signoff/corlex/spec doc/datasheet
+	PYTHONPATH=python $(PYTHON) -m corlex.datasheet_plots build/signoff/corlex/spec doc/datasheet \
+	  --transfer build/transfer/spec
 
 clean:
 	rm -rf build

@@ -15,6 +15,8 @@ from corlex.figures import read_bench  # noqa: E402
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 COLOURS = {"tt": "k", "slow_cold": "tab:blue", "slow_hot": "tab:orange", "fast_hot": "tab:red"}
 FOOTER = "python/corlex/datasheet_plots.py, from the sign-off run of signoff/corlex.toml"
+SEVEN_INPUTS = [("2n", 2e-9), ("6n3", 6.3e-9), ("20n", 20e-9), ("63n", 63e-9), ("200n", 200e-9),
+                ("632n", 632e-9), ("2u", 2e-6)]
 
 
 def ramp(spec, corner):
@@ -28,7 +30,7 @@ def finish(figure, path):
     plt.close(figure)
 
 
-def transfer(spec, path):
+def transfer(spec, path, seven=None):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
         currents, codes = ramp(spec, corner)
@@ -39,6 +41,15 @@ def transfer(spec, path):
                   [converter["code_2n"], converter["code_63n"], converter["code_2u"]], "o",
                   color=COLOURS[corner], ms=5, mfc="none")
     axis.plot([], [], "o", color="0.3", mfc="none", label="converter bench, transistors")
+
+    # The transfer run covers tt, slow_cold and fast_hot only.
+    if seven is not None:
+        for corner in ("tt", "slow_cold", "fast_hot"):
+            codes = read_bench(seven, "transfer", corner)
+            axis.plot([current for _, current in SEVEN_INPUTS],
+                      [codes[f"code_{name}"] for name, _ in SEVEN_INPUTS], "x",
+                      color=COLOURS[corner], ms=5)
+        axis.plot([], [], "x", color="0.3", label="make transfer, transistors")
     axis.set_xscale("log")
     axis.set_xlabel("Iin (A)")
     axis.set_ylabel("code")
@@ -93,9 +104,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", help="the spec folder of a whole sign-off run")
     parser.add_argument("out", help="folder for the PNGs")
+    parser.add_argument("--transfer", help="the spec folder of a `make transfer` run")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    transfer(args.spec, os.path.join(args.out, "transfer.png"))
+    transfer(args.spec, os.path.join(args.out, "transfer.png"), args.transfer)
     linearity(args.spec, os.path.join(args.out, "linearity.png"))
     timing(args.spec, os.path.join(args.out, "timing.png"))
     return 0
