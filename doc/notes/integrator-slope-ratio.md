@@ -16,7 +16,7 @@ With the thick-oxide units (slope gate-current note) the same bench gives:
 | I_P (nA) | 65.0 | 50.6 | 66.8 | 96.5 | 92.0 |
 | headroom to VDDA (mV) | 459 | 394 | 313 | 391 | 185 |
 
-With the thick-oxide units, ten mismatch samples at tt give a sigma of 0.240 %. Before them, ten samples gave 0.248 % and thirty 0.237 % (limit 0.4 %). With the thin-oxide tail MT0, the gate loop crossed over at 8.6 kHz (tt), 6.3 kHz (slow_cold), 6.6 kHz (slow_hot) and 11.5 kHz (fast_hot) with 67, 72, 72 and 61 degrees of phase margin, from an AC run with the loop broken at the MF0 gate. That AC run has not been repeated with the thick-oxide tail.
+With the thick-oxide units, ten mismatch samples at tt give a sigma of 0.240 %. Before them, ten samples gave 0.248 % and thirty 0.237 % (limit 0.4 %). With the thin-oxide tail MT0, the gate loop crossed over at 8.6 kHz (tt), 6.3 kHz (slow_cold), 6.6 kHz (slow_hot) and 11.5 kHz (fast_hot) with 67, 72, 72 and 61 degrees of phase margin, from an AC run with the loop broken at the MF0 gate. With the thick-oxide tail the `slope_loop` bench now holds it as a row: 65.2, 68.8, 69.6 and 61.2 degrees, from `signoff sim signoff/corlex.toml slope_loop` on the tree with the matched scale mirrors (loop-gain note).
 
 The thin-oxide fast_hot error of +0.055 % was the drain difference between the bench's measuring point and `dref`. Both currents are read at `vdump`, 12 mV below `vrst` at fast_hot, while `dref` sits at the `vrst` level, and the cascodes there had the least gain.
 

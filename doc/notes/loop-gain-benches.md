@@ -26,29 +26,34 @@ We checked the arithmetic of the decks on a two-stage transconductance loop whos
 
 ## Results
 
-From `signoff sim signoff/corlex.toml slope_loop vdump_loop cascode_loop` at the four corners, nominal devices, the WLR and log pair extracted and every other block from its schematic.
+From `signoff sim signoff/corlex.toml slope_loop vdump_loop cascode_loop` at the four corners, nominal devices, the WLR and log pair extracted and every other block from its schematic. The first three lines of each loop are from the tree with the matched scale mirrors (scale matching note), and the last line from the tree before it.
 
 | figure | tt | slow_cold | slow_hot | fast_hot | row |
 |---|---|---|---|---|---|
-| slope loop phase margin (deg) | 64.4 | 68.2 | 69.1 | 59.9 | at least 55 |
-| slope loop crossover (kHz) | 10.1 | 8.1 | 7.7 | 12.7 | |
-| slope loop gain at 10 mHz (dB) | 93.5 | 101.0 | 81.2 | 72.2 | |
+| slope loop phase margin (deg) | 65.2 | 68.8 | 69.6 | 61.2 | at least 55 |
+| slope loop crossover (kHz) | 9.3 | 7.6 | 7.3 | 11.4 | |
+| slope loop gain at 10 mHz (dB) | 92.9 | 101.0 | 79.9 | 71.0 | |
+| slope loop phase margin before (deg) | 64.4 | 68.2 | 69.1 | 59.9 | |
 | vdump loop phase margin (deg) | 90.5 | 90.5 | 90.7 | 90.4 | at least 55 |
-| vdump loop crossover (kHz) | 525 | 418 | 417 | 689 | |
-| vdump loop gain at 10 mHz (dB) | 31.7 | 32.5 | 30.9 | 30.8 | |
-| cascode loop phase margin (deg) | 80.6 | 80.8 | 81.5 | 81.2 | at least 55 |
-| cascode loop crossover (kHz) | 689 | 580 | 580 | 856 | |
-| cascode loop gain at 10 mHz (dB) | 33.8 | 35.3 | 32.0 | 31.2 | |
+| vdump loop crossover (kHz) | 524 | 416 | 413 | 677 | |
+| vdump loop gain at 10 mHz (dB) | 31.7 | 32.4 | 30.9 | 30.8 | |
+| vdump loop phase margin before (deg) | 90.5 | 90.5 | 90.7 | 90.4 | |
+| cascode loop phase margin (deg) | 78.3 | 78.1 | 79.2 | 79.4 | at least 55 |
+| cascode loop crossover (kHz) | 569 | 451 | 480 | 739 | |
+| cascode loop gain at 10 mHz (dB) | 34.0 | 35.4 | 32.3 | 31.5 | |
+| cascode loop phase margin before (deg) | 80.6 | 80.8 | 81.5 | 81.2 | |
+
+The larger turnaround mirror (M17, M18 at 16/12 um) loads `sink_mirror` and takes about 2 degrees off the cascode loop.
 
 The worst phase is de-integration for the follower (about 0.6 degrees below integration) and integration at 2 nA for the cascode (about 2.5 degrees below the other phases). The two phases of the slope loop agree within 0.01 degrees, because the cascode MD3 keeps the steering of I_D away from `pg`.
 
-With the thin-oxide error-pair tail the slope loop had 67, 72, 72 and 61 degrees (I_D to I_P ratio note). With the thick-oxide tail it has 64.4, 68.2, 69.1 and 59.9 degrees, 1 to 4 degrees less. We did not trace the difference to a single pole.
+With the thin-oxide error-pair tail the slope loop had 67, 72, 72 and 61 degrees (I_D to I_P ratio note). With the thick-oxide tail it had 64.4, 68.2, 69.1 and 59.9 degrees before the scale mirrors changed, 1 to 4 degrees less. We did not trace the difference to a single pole.
 
 One run of each bench at tt on one thread takes about 11 s (`slope_loop`), 13 s (`vdump_loop`) and 24 s (`cascode_loop`), with the extraction of the core included.
 
 ## Mismatch and crossings
 
-These runs are outside the rows, from a scratch copy of the configuration.
+These runs are outside the rows, from a scratch copy of the configuration, on the tree before the scale mirrors changed.
 
 | run | slope loop (deg) | vdump loop (deg) | cascode loop (deg) |
 |---|---|---|---|

@@ -53,3 +53,7 @@ Alpha now moves by 0.4 % over the corners, and the predicted spread (slow_cold -
 | span (`converter` bench, drawn core) | 200 | 188 | 201 | 211 |
 
 The span now holds 185 to 215 at every corner with about 1.7 % to spare at each end. The stretch goal (192 to 208) is still missed at slow_cold and fast_hot, because the two ends lie 12 % apart (n_p / K) against the 8.3 % that the goal allows.
+
+## Later: the WLR's tail mirror
+
+The scale matching note found that part of this spread was never n_p / K. The WLR's self-cascode tail carried 1.089 times I_B at fast_hot and 0.985 at slow_cold, because the `ibias` gate sat at only 0.105 V at fast_hot. With its lower half at W/L 1/6 the tail ratio holds within 1.6 % of tt, the spread between slow_cold and fast_hot falls from 1.121 to 1.075 (`scale` bench), and the span is centred inside the stretch goal on the `scale` bench.
