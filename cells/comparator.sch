@@ -18,13 +18,14 @@ N -40 140 2700 140 {lab=vssa}
 T {BIAS} -40 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 40 0 1 {name=MB0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 40 0 0 {name=l0 lab=vssa}
-T {bias diode, 240 nA at tt} 110 90 0 0 0.15 0.15 {}
+T {bias diode, 350 nA at tt} 110 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 40 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 40 0 1 {name=l1 lab=vssa}
 T {1:1 into the PMOS reference} 290 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -340 0 1 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -340 0 1 {name=MB2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -340 0 0 {name=l2 lab=vdda}
-T {PMOS reference} 300 -420 0 0 0.15 0.15 {}
+T {PMOS reference, W/L 1 so that
+every PMOS copy runs dense} 300 -420 0 0 0.15 0.15 {}
 N -40 -20 100 -20 {lab=ibias}
 N 100 -20 100 10 {lab=ibias}
 N 100 -20 190 -20 {lab=ibias}
@@ -42,9 +43,9 @@ N 360 -340 640 -340 {lab=pbias}
 C {lab_wire.sym} 480 -340 0 0 {name=l3 lab=pbias}
 N 280 -370 280 -440 {lab=vdda}
 T {PREAMPLIFIER} 440 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -340 0 0 {name=MA0 l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -340 0 0 {name=MA0 l=1u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -340 0 1 {name=l4 lab=vdda}
-T {tail 3:1, 720 nA, sets the delay at slow_cold} 700 -420 0 0 0.15 0.15 {}
+T {tail 6:1, 1.9 uA at tt, sets the delay at slow_cold} 700 -420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -220 0 0 {name=MA1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -220 0 1 {name=l5 lab=vdda}
 T {input pair, weak inversion,
@@ -52,17 +53,19 @@ PMOS for the 0.5 V input level} 505 -190 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -220 0 1 {name=MA2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 840 -220 0 0 {name=l6 lab=vdda}
 T {input pair, weak inversion} 855 -185 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 40 0 1 {name=MA3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 40 0 1 {name=MA3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 40 0 0 {name=l7 lab=vssa}
-T {mirror load, small for speed} 530 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 40 0 0 {name=MA4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, short for speed} 530 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 40 0 0 {name=MA4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 840 40 0 1 {name=l8 lab=vssa}
-T {mirror load, gain about 20} 850 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -100 0 1 {name=MK0 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, gain about 20, wide so that
+the stored p1 spreads little under mismatch} 850 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 -100 0 1 {name=MK0 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -100 0 0 {name=l9 lab=vssa}
-T {clamp: p1 rises at most about 0.3 V
-above pa while vout is high, so g2
-stays low on the gate-leakage curve} 545 -60 0 0 0.15 0.15 {}
+T {clamp, sized with the tail: p1 rises
+about 0.45 V above pa while vout is high,
+so g2 stays below vdda and low on the
+gate-leakage curve} 545 -60 0 0 0.15 0.15 {}
 N 680 -440 680 -370 {lab=vdda}
 N 680 -310 680 -280 {lab=tail}
 N 520 -280 680 -280 {lab=tail}
@@ -124,10 +127,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1320 60 0 1 {name=MR0 l=0.13u w=0.15u ng=1 m=1 mo
 C {lab_pin.sym} 1300 60 0 0 {name=l20 lab=vssa}
 T {replica of MG0 at its current density:
 the stored level of g2} 1310 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -340 0 0 {name=MR1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -340 0 0 {name=MR1 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 -340 0 0 {name=l21 lab=pbias}
 C {lab_pin.sym} 1300 -340 0 1 {name=l22 lab=vdda}
-T {replica current, 120 nA} 1310 -420 0 0 0.15 0.15 {}
+T {replica current, 1/4 of MG1} 1310 -420 0 0 0.15 0.15 {}
 N 950 -60 950 0 {lab=g2}
 N 950 0 1560 0 {lab=g2}
 N 1560 0 1740 0 {lab=g2}
@@ -155,15 +158,16 @@ C {lab_wire.sym} 1300 -200 0 0 {name=l25 lab=rep}
 N 1300 90 1300 140 {lab=vssa}
 N 1480 -170 1520 -170 {lab=az}
 T {GAIN STAGES} 1860 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 40 0 0 {name=MG0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 40 0 0 {name=MG0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 40 0 1 {name=l26 lab=vssa}
 T {second stage, self-biased in az,
 minimum length for a stored
 level near 0.4 V} 1855 70 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -340 0 0 {name=MG1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -340 0 0 {name=MG1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -340 0 0 {name=l27 lab=pbias}
 C {lab_pin.sym} 1900 -340 0 1 {name=l28 lab=vdda}
-T {second stage load, 240 nA} 1910 -420 0 0 0.15 0.15 {}
+T {second stage load, 570 nA at tt,
+narrow for a light s2} 1910 -420 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 -250 0 1 {name=C3 l=7u w=7u m=1 model=cap_cmim spiceprefix=X}
 T {third-stage offset storage,
 74 fF, the smallest MIM} 2035 -330 0 0 0.15 0.15 {}
