@@ -8,6 +8,7 @@ CLOCK_S = 200e-9
 INTEGRATE_CLOCKS = 128
 VOLTS_PER_AMP = 1e9  # hmeter in the bench
 HELD_BAND_FACTOR = 10.0
+HOLD_S = 77e-6  # comparator auto-zero opening to the trip at the top of the range
 INPUTS = ("2n", "63n", "2u")
 
 
@@ -38,7 +39,7 @@ def read_facts(path):
             if not match:
                 raise ValueError(f"{path}: unreadable line {line.strip()!r}")
             facts[match.group(1)] = float(match.group(2))
-    for name in ("i_d", "g_null"):
+    for name in ("i_d", "g_null", "c_int"):
         if name not in facts:
             raise ValueError(f"{path}: {name} missing")
     return facts
@@ -82,20 +83,69 @@ def held_codes(frequencies, densities, g_null, c_az, i_d):
     return INTEGRATE_CLOCKS * g_null * volts / i_d
 
 
+def sample_difference(frequencies, densities, hold_s=HOLD_S):
+    """RMS of a noise voltage at the trip less its value stored hold_s earlier."""
+    weighted = [d ** 2 * 4 * math.sin(math.pi * f * hold_s) ** 2 for f, d in zip(frequencies, densities)]
+    return math.sqrt(integrate(frequencies, weighted))
+
+
+def amplifier_codes(frequencies, densities, i_d, c_int):
+    """The voltage across C_INT that the amplifier's noise leaves, in codes of I_D T / C_INT."""
+    return sample_difference(frequencies, densities) * c_int / (i_d * CLOCK_S)
+
+
+def same_frequencies(first, second):
+    if len(first) != len(second) or any(abs(a - b) > 1e-6 * a for a, b in zip(first, second)):
+        raise ValueError("spectra differ in frequency")
+
+
+def input_referred(output, source):
+    """Output spectrum over the peak of its gain, so that the output's own roll-off sets the band."""
+    frequencies, output_densities = output
+    source_frequencies, source_densities = source
+    same_frequencies(frequencies, source_frequencies)
+    if any(d <= 0 for d in source_densities):
+        raise ValueError("input-referred spectrum must be positive")
+    peak = max((o / i) ** 2 for o, i in zip(output_densities, source_densities))
+    return frequencies, [o / math.sqrt(peak) for o in output_densities]
+
+
+def comparator_codes(stored, trip, i_d, c_int):
+    """The stored sample and the trip sample, each referred to the input. Below 1 / HOLD_S the two
+    see the same process and cancel, above it they add in power."""
+    frequencies, stored_densities = stored
+    trip_frequencies, trip_densities = trip
+    same_frequencies(frequencies, trip_frequencies)
+    combined = [math.sqrt((s ** 2 + t ** 2) / 2) for s, t in zip(stored_densities, trip_densities)]
+    return sample_difference(frequencies, combined) * c_int / (i_d * CLOCK_S)
+
+
 def main(argv=None):
     folder = (argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", ".")])[0]
     facts = read_facts(os.path.join(folder, "noise_facts.txt"))
-    i_d, g_null = facts["i_d"], facts["g_null"]
-    if i_d <= 0 or g_null <= 0:
-        raise ValueError("I_D and the null-loop conductance must be positive")
-    held = held_codes(*read_spectrum(os.path.join(folder, "noise_held")), g_null, 1e-12, i_d)
+    i_d, g_null, c_int = facts["i_d"], facts["g_null"], facts["c_int"]
+    if i_d <= 0 or g_null <= 0 or c_int <= 0:
+        raise ValueError("I_D, the null-loop conductance and C_INT must be positive")
+
+    def spectrum(name):
+        return read_spectrum(os.path.join(folder, name))
+
+    held = held_codes(*spectrum("noise_held"), g_null, 1e-12, i_d)
+    amplifier = amplifier_codes(*spectrum("noise_amplifier"), i_d, c_int)
+    stored = input_referred(spectrum("noise_comparator_stored_output"), spectrum("noise_comparator_stored_input"))
+    trip = input_referred(spectrum("noise_comparator_trip_output"), spectrum("noise_comparator_trip_input"))
+    comparator = comparator_codes(stored, trip, i_d, c_int)
+
     worst = 0.0
     for label in INPUTS:
-        codes = integrate_state_codes(*read_spectrum(os.path.join(folder, f"noise_integrate_{label}")), i_d)
-        total = math.sqrt(codes ** 2 + held ** 2)
+        codes = integrate_state_codes(*spectrum(f"noise_integrate_{label}"), i_d)
+        total = math.sqrt(codes ** 2 + held ** 2 + amplifier ** 2 + comparator ** 2)
+        print(f"integrate_lsb_{label} = {codes:.4g}")
         print(f"noise_lsb_{label} = {total:.4g}")
         worst = max(worst, total)
     print(f"held_lsb = {held:.4g}")
+    print(f"amplifier_lsb = {amplifier:.4g}")
+    print(f"comparator_lsb = {comparator:.4g}")
     print(f"noise_lsb = {worst:.4g}")
     return 0
 
