@@ -1,4 +1,4 @@
-Corlex input-referred noise: integrate state and the held null-loop term
+Corlex input-referred noise of one conversion, phase by phase
 * SUPPLIES AND BIAS
 .include $ROOT/spice/core.spice
 vsupply vdda 0 {vdd}
@@ -123,8 +123,15 @@ let i_d = -i(vmeter)
 set i_d_value = $&i_d
 echo "i_d = $i_d_value" > noise_facts.txt
 echo "g_null = $g_null_value" >> noise_facts.txt
+noise v(current_volts) vnoise_input dec 20 1 100meg
+setplot previous
+wrdata noise_deintegrate onoise_spectrum
+setplot const
 
 * INTEGRATE STATE AT THREE INPUTS
+* Each input also runs with I_D on the summing node beside the integrate-state currents. The two
+* share the bias cell, and the noise of their sum gives the part that the integration and the
+* de-integration have in common. The DC current sets the length of the de-integration.
 alter vdeint dc = 0
 alter vdeint_b dc = $high
 alter vpark dc = 0
@@ -143,6 +150,19 @@ foreach current 2n 63n 2u
   setplot previous
   wrdata noise_integrate_$current onoise_spectrum
   setplot const
+
+  op
+  let i_integrate = i(vmeter)
+  set i_integrate_value = $&i_integrate
+  echo "i_integrate_$current = $i_integrate_value" >> noise_facts.txt
+  alter vdeint dc = $high
+  alter vdeint_b dc = 0
+  noise v(current_volts) vnoise_input dec 20 1 100meg
+  setplot previous
+  wrdata noise_conversion_$current onoise_spectrum
+  setplot const
+  alter vdeint dc = 0
+  alter vdeint_b dc = $high
 end
 
 * HOLD STATE: INTEGRATING AMPLIFIER

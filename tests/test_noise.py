@@ -15,7 +15,8 @@ def write_spectrum(path, frequencies, density):
     path.write_text("".join(f"{f:.9e} {d:.9e}\n" for f, d in zip(frequencies, densities)))
 
 
-FACTS = "i_d = 6e-08\ng_null = 4e-07\nc_int = 1.2e-11\n"
+FACTS = "i_d = 6e-08\ng_null = 4e-07\nc_int = 1.2e-11\n" + "".join(
+    f"i_integrate_{label} = 6e-08\n" for label in noise.INPUTS)
 
 
 def write_bench_output(folder, integrate_levels=(0.0, 0.0, 0.0), amplifier=0.0, comparator=1e-12):
@@ -23,6 +24,8 @@ def write_bench_output(folder, integrate_levels=(0.0, 0.0, 0.0), amplifier=0.0, 
     frequencies = log_grid(1.0, 1e9, 100)
     for label, level in zip(noise.INPUTS, integrate_levels):
         write_spectrum(folder / f"noise_integrate_{label}", frequencies, level * noise.VOLTS_PER_AMP)
+        write_spectrum(folder / f"noise_conversion_{label}", frequencies, level * noise.VOLTS_PER_AMP)
+    write_spectrum(folder / "noise_deintegrate", frequencies, 0.0)
     write_spectrum(folder / "noise_held", frequencies, 0.0)
     write_spectrum(folder / "noise_amplifier", frequencies, amplifier)
     for sample in ("stored", "trip"):
@@ -36,7 +39,7 @@ def printed_figures(capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
-# INTEGRATION WINDOW
+# INTEGRATION AND DE-INTEGRATION
 
 def test_white_current_noise_gives_half_window_charge():
     frequencies = log_grid(1.0, 1e10, 400)
@@ -46,14 +49,48 @@ def test_white_current_noise_gives_half_window_charge():
     assert charge == pytest.approx(current_density * math.sqrt(window / 2), rel=0.02)
 
 
-def test_codes_scale_with_de_integration_current():
+def test_integration_alone_scales_with_de_integration_current():
     frequencies = log_grid(1.0, 1e10, 400)
     densities = [1e-13 * noise.VOLTS_PER_AMP] * len(frequencies)
-    at_60n = noise.integrate_state_codes(frequencies, densities, 60e-9)
-    at_120n = noise.integrate_state_codes(frequencies, densities, 120e-9)
+    silent = [0.0] * len(frequencies)
+    at_60n = noise.conversion_codes(frequencies, densities, silent, densities, 60e-9, 60e-9)
+    at_120n = noise.conversion_codes(frequencies, densities, silent, densities, 120e-9, 120e-9)
     expected = 1e-13 * math.sqrt(128 * 200e-9 / 2) / (60e-9 * 200e-9)
     assert at_60n == pytest.approx(expected, rel=0.02)
-    assert at_60n == pytest.approx(2 * at_120n, rel=1e-9)
+    assert at_60n == pytest.approx(2 * at_120n, rel=1e-6)
+
+
+def test_independent_white_sources_add_over_both_windows():
+    frequencies = log_grid(1.0, 1e10, 400)
+    density = 1e-13 * noise.VOLTS_PER_AMP
+    integrate = [density] * len(frequencies)
+    deintegrate = [2 * density] * len(frequencies)
+    both = [math.sqrt(5) * density] * len(frequencies)
+    codes = noise.conversion_codes(frequencies, integrate, deintegrate, both, 60e-9, 120e-9)
+    window = 128 * 200e-9
+    charge = 1e-13 * math.sqrt(window / 2 + 4 * 2 * window / 2)
+    assert codes == pytest.approx(charge / (60e-9 * 200e-9), rel=0.02)
+
+
+def test_shared_slow_noise_leaves_the_difference_of_the_windows():
+    # A common drift below 100 Hz moves both currents alike, so a de-integration twice as long
+    # as the integration leaves one window's worth and equal windows leave almost nothing.
+    frequencies = log_grid(1.0, 1e4, 200)
+    density = [1e-12 * noise.VOLTS_PER_AMP if f < 100 else 0.0 for f in frequencies]
+    both = [0.0] * len(frequencies)
+    drift = 1e-12 * math.sqrt(noise.integrate(frequencies, [1.0 if f < 100 else 0.0 for f in frequencies]))
+    window = 128 * 200e-9
+    twice = noise.conversion_codes(frequencies, density, density, both, 60e-9, 120e-9)
+    equal = noise.conversion_codes(frequencies, density, density, both, 60e-9, 60e-9)
+    assert twice == pytest.approx(drift * window / (60e-9 * 200e-9), rel=0.05)
+    assert equal < 0.02 * twice
+
+
+def test_inconsistent_shared_part_fails():
+    frequencies = log_grid(1.0, 1e6, 20)
+    densities = [1.0] * len(frequencies)
+    with pytest.raises(ValueError):
+        noise.conversion_codes(frequencies, densities, densities, [5.0] * len(frequencies), 60e-9, 60e-9)
 
 
 # HELD NULL-LOOP TERM
@@ -146,6 +183,13 @@ def test_missing_spectrum_fails(tmp_path):
     write_bench_output(tmp_path)
     (tmp_path / "noise_comparator_trip_output").unlink()
     with pytest.raises(FileNotFoundError):
+        noise.main([str(tmp_path)])
+
+
+def test_missing_integrate_current_fails(tmp_path):
+    write_bench_output(tmp_path)
+    (tmp_path / "noise_facts.txt").write_text(FACTS.replace("i_integrate_2u = 6e-08\n", ""))
+    with pytest.raises(ValueError):
         noise.main([str(tmp_path)])
 
 

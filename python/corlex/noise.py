@@ -70,10 +70,25 @@ def integrated_charge_rms(frequencies, densities, window_s):
     return math.sqrt(integrate(frequencies, weighted))
 
 
-def integrate_state_codes(frequencies, densities, i_d):
-    current_densities = [density / VOLTS_PER_AMP for density in densities]
-    charge = integrated_charge_rms(frequencies, current_densities, INTEGRATE_CLOCKS * CLOCK_S)
-    return charge / (i_d * CLOCK_S)
+def conversion_codes(frequencies, integrate_densities, deintegrate_densities, both_densities, i_d, i_integrate):
+    """Charge of the integration window less that of the de-integration, from current densities
+    in V/sqrt(Hz) at the ammeter. The de-integration lasts 128 I_integrate / I_D clocks, and the
+    part that the two states share is taken as in phase."""
+    window = INTEGRATE_CLOCKS * CLOCK_S
+    deintegration = window * i_integrate / i_d
+    weighted = []
+    for frequency, a, b, c in zip(frequencies, integrate_densities, deintegrate_densities, both_densities):
+        a, b, c = a / VOLTS_PER_AMP, b / VOLTS_PER_AMP, c / VOLTS_PER_AMP
+        shared = (a ** 2 + b ** 2 - c ** 2) / 2
+        if abs(shared) > 1.01 * a * b:
+            raise ValueError(f"spectra at {frequency:g} Hz share more than either holds")
+        shared = max(-a * b, min(a * b, shared))
+        first = math.sin(math.pi * frequency * window)
+        second = math.sin(math.pi * frequency * deintegration)
+        phase = math.cos(math.pi * frequency * (window + deintegration))
+        power = a ** 2 * first ** 2 + b ** 2 * second ** 2 - 2 * shared * phase * first * second
+        weighted.append(power / (math.pi * frequency) ** 2)
+    return math.sqrt(integrate(frequencies, weighted)) / (i_d * CLOCK_S)
 
 
 def held_codes(frequencies, densities, g_null, c_az, i_d):
@@ -136,11 +151,20 @@ def main(argv=None):
     trip = input_referred(spectrum("noise_comparator_trip_output"), spectrum("noise_comparator_trip_input"))
     comparator = comparator_codes(stored, trip, i_d, c_int)
 
+    deintegrate = spectrum("noise_deintegrate")
     worst = 0.0
     for label in INPUTS:
-        codes = integrate_state_codes(*spectrum(f"noise_integrate_{label}"), i_d)
-        total = math.sqrt(codes ** 2 + held ** 2 + amplifier ** 2 + comparator ** 2)
-        print(f"integrate_lsb_{label} = {codes:.4g}")
+        i_integrate = facts.get(f"i_integrate_{label}")
+        if i_integrate is None or i_integrate <= 0:
+            raise ValueError(f"integrate-state current at {label} missing or not positive")
+        integrate_state = spectrum(f"noise_integrate_{label}")
+        both = spectrum(f"noise_conversion_{label}")
+        for other in (deintegrate, both):
+            same_frequencies(integrate_state[0], other[0])
+        conversion = conversion_codes(integrate_state[0], integrate_state[1], deintegrate[1], both[1],
+                                      i_d, i_integrate)
+        total = math.sqrt(conversion ** 2 + held ** 2 + amplifier ** 2 + comparator ** 2)
+        print(f"conversion_lsb_{label} = {conversion:.4g}")
         print(f"noise_lsb_{label} = {total:.4g}")
         worst = max(worst, total)
     print(f"held_lsb = {held:.4g}")

@@ -130,18 +130,20 @@ The converter bench steps the input from 2 uA to 2 nA just after `window` falls 
 
 ngspice has no periodic noise analysis, so the noise is an estimate. The `noise` bench runs .noise in each phase of the conversion at that phase's own operating point, refers every term to the comparator input, where one LSB is I_D T / C_INT with I_D and C_INT measured by the bench, and adds the terms in power.
 
-- The WLR, log pair and slope sources are taken from a .noise of the integrate state, weighted by the 25.6 us integration window.
+- The WLR, log pair and I_P are taken from a .noise of the integrate state, weighted by the 25.6 us integration window. I_D is taken from a .noise of the de-integration state, weighted by the de-integration that follows (128 clocks times the integrated current over I_D, 229 clocks at 2 uA). Both currents come from the bias cell, so a third .noise with both on the summing node gives the part they share, which cancels where the two windows match in length. That part is taken as in phase.
 - The noise stored on C_AZ at the end of auto-zero (the kT/C of the null loop, held through the conversion) comes from a .noise of the closed null loop.
 - The integrating amplifier's noise moves `vsum`, and the charge that the summing node's capacitance takes with it appears across C_INT. A .noise with the reset open and every current parked on `vdump` gives that voltage. The comparator samples it when its auto-zero opens and again at the trip, up to 77 us later, so the estimate takes the difference of the two samples, in which noise slower than the hold cancels.
 - The comparator's own noise is referred to its input by its gain. The level stored when its auto-zero opens comes from a .noise in auto-zero across its 0.3 pF storage capacitor. The trip comes from a .noise out of auto-zero at its trip point, read at its third stage, so that the comparator's own roll-off sets the band. The two samples combine as the amplifier's do.
 
 | term at tt (LSB rms) | 27 C | 85 C |
 |---|---|---|
-| integrate state, at 2 uA | 0.244 | 0.219 |
+| integration and de-integration, at 2 uA | 0.363 | 0.324 |
 | held null-loop noise | 0.222 | 0.222 |
 | integrating amplifier | 0.002 | 0.002 |
 | comparator | 0.150 | 0.156 |
-| total, worst of 2 nA, 63 nA and 2 uA | 0.362 | 0.348 |
+| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.451 | 0.422 |
+
+The total exceeds the specification's 0.4 LSB at both temperatures. Its largest part is I_D's noise over the long de-integration at 2 uA, and the largest share of that comes from the bias cell's PMOS core diode, mainly its flicker noise.
 
 ## Power
 
