@@ -152,6 +152,15 @@ def test_comparator_samples_add_in_power(stored_level, trip_level):
     assert codes == pytest.approx(volts / (60e-9 * 200e-9 / 12e-12), rel=0.02)
 
 
+@pytest.mark.parametrize("gains", [(2.0, 5.0, 3.0), (5.0, 2.0, 3.0), (3.0, 2.0, 5.0)])
+def test_input_referred_takes_the_peak_gain(gains):
+    frequencies = [1.0, 10.0, 100.0]
+    source = (frequencies, [1e-8] * 3)
+    output = (frequencies, [g * 1e-8 for g in gains])
+    _, referred = noise.input_referred(output, source)
+    assert referred == pytest.approx([g / 5.0 * 1e-8 for g in gains], rel=1e-9)
+
+
 def test_input_referred_spectra_on_other_grids_fail():
     with pytest.raises(ValueError):
         noise.input_referred(([1.0, 10.0], [1.0, 1.0]), ([1.0, 20.0], [0.1, 0.1]))
