@@ -35,9 +35,11 @@ op
 
 * AUTO-ZERO
 * inp is put on vref, and Newton steps on naz null the output current at the vrst level, which
-* is the level that C_AZ holds. The output conductance's share of the difference between the naz
-* and vrst levels is below a picoampere. A null that has not converged in eight steps voids the
-* run through an undefined vector, since every figure below depends on it.
+* is the level that C_AZ holds. In auto-zero the output sits at the naz level instead, up to
+* 110 mV lower at fast_hot, and the output conductance's share of that (about 14 pA) moves every
+* level alike and leaves the span. The steps stop at 1 pA, about the solver's own current
+* tolerance, and a null above 2 pA after eight steps voids the run through an undefined vector,
+* since every figure below depends on it.
 let value = v(vin) - v(vref)
 set vd_null = $&value
 alter vd dc = $vd_null
@@ -46,7 +48,7 @@ while $pass < 8
   op
   let value = -i(vout)
   set inull = $&value
-  if abs($inull) < 0.1p
+  if abs($inull) < 1e-12
     break
   end
   let value = $vr + 1m
@@ -60,7 +62,10 @@ while $pass < 8
   let value = $pass + 1
   set pass = $&value
 end
-if abs($inull) > 1p
+op
+let value = -i(vout)
+set inull = $&value
+if abs($inull) > 2e-12
   echo "the null did not converge: $inull A"
   let void = null_not_converged
 end

@@ -108,7 +108,7 @@ foreach device $devices
     op
     let value = -i(vout)
     set inull = $&value
-    if abs($inull) < 0.1p
+    if abs($inull) < 1e-12
       break
     end
     let value = $vr + 1m
@@ -122,7 +122,10 @@ foreach device $devices
     let value = $pass + 1
     set pass = $&value
   end
-  if abs($inull) > 1p
+  op
+  let value = -i(vout)
+  set inull = $&value
+  if abs($inull) > 2e-12
     echo "the null did not converge: $inull A"
     let void = null_not_converged
   end

@@ -28,11 +28,12 @@ C {sg13g2_pr/rppd.sym} 720 40 0 0 {name=R1 w=0.5e-6 l=1200e-6 m=1 b=0 model=rppd
 T {rppd, about 620 kOhm, sets 120 nA:
 under half of rhigh's corner spread
 and a tenth of its temperature coefficient} 890 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MP1 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MP1 w=8u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -300 0 1 {name=l3 lab=vdda}
-T {diode of the mirror,
-L 4 um for output resistance} 790 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=MP2 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode of the mirror row: every copy
+is 16 um long at its own W/L, 128 um2 a
+unit against mismatch and flicker noise} 790 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=MP2 w=8u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -300 0 0 {name=l4 lab=vdda}
 T {feeds MN1, equal to MP1} 230 -330 0 0 0.2 0.2 {}
 N 440 -400 440 -330 {lab=vdda}
@@ -83,9 +84,8 @@ T {OUTPUT MIRRORS} 1060 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MP3 w=8u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 1120 -300 0 1 {name=l14 lab=vdda}
-T {WLR tail reference; W/L of MP1
-at 16 times its area, so the
-pair with MP4 holds alpha} 1100 -175 0 0 0.2 0.2 {}
+T {WLR tail reference, 1:1;
+the pair with MP4 holds alpha} 1100 -175 0 0 0.2 0.2 {}
 N 1120 -400 1120 -330 {lab=vdda}
 N 1120 -270 1120 -200 {lab=ibias_wlr}
 N 1120 -200 1160 -200 {lab=ibias_wlr}
@@ -98,21 +98,21 @@ between slow_cold and fast_hot} 1300 -175 0 0 0.2 0.2 {}
 N 1320 -400 1320 -330 {lab=vdda}
 N 1320 -270 1320 -200 {lab=ibias_slope}
 N 1320 -200 1360 -200 {lab=ibias_slope}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MP5 w=4u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MP5 w=16u l=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l17 lab=pb}
 C {lab_pin.sym} 1520 -300 0 1 {name=l18 lab=vdda}
 T {integrator amplifier, 2:1} 1500 -175 0 0 0.2 0.2 {}
 N 1520 -400 1520 -330 {lab=vdda}
 N 1520 -270 1520 -200 {lab=ibias_amp}
 N 1520 -200 1560 -200 {lab=ibias_amp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MP6 w=4u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MP6 w=16u l=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -300 0 0 {name=l19 lab=pb}
 C {lab_pin.sym} 1720 -300 0 1 {name=l20 lab=vdda}
 T {comparator, 2:1} 1700 -175 0 0 0.2 0.2 {}
 N 1720 -400 1720 -330 {lab=vdda}
 N 1720 -270 1720 -200 {lab=ibias_cmp}
 N 1720 -200 1760 -200 {lab=ibias_cmp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MP11 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MP11 w=8u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -300 0 0 {name=l21 lab=pb}
 C {lab_pin.sym} 1920 -300 0 1 {name=l22 lab=vdda}
 T {precharge buffer, 1:1} 1900 -175 0 0 0.2 0.2 {}
@@ -120,7 +120,7 @@ N 1920 -400 1920 -330 {lab=vdda}
 N 1920 -270 1920 -200 {lab=ibias_pre}
 N 1920 -200 1960 -200 {lab=ibias_pre}
 T {VRST} 2300 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -300 0 0 {name=MP7 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -300 0 0 {name=MP7 w=8u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 -300 0 0 {name=l23 lab=pb}
 C {lab_pin.sym} 2400 -300 0 1 {name=l24 lab=vdda}
 T {120 nA into the vrst diode} 2470 -330 0 0 0.2 0.2 {}
@@ -162,7 +162,7 @@ N 3320 -140 3320 -180 {lab=vrst}
 N 3320 -180 3360 -180 {lab=vrst}
 N 2700 -50 2700 100 {lab=vssa}
 T {VDUMP BUFFER} 3300 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3470 -300 0 0 {name=MP8 w=6u l=4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3470 -300 0 0 {name=MP8 w=24u l=16u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3450 -300 0 0 {name=l28 lab=pb}
 C {lab_pin.sym} 3490 -300 0 1 {name=l29 lab=vdda}
 T {360 nA tail, sinks or sources
