@@ -46,12 +46,12 @@ N 800 -110 800 -30 {lab=tail_mid}
 C {lab_wire.sym} 800 -70 0 1 {name=l2 lab=tail_mid}
 N 400 30 400 120 {lab=vssa}
 N 800 30 800 120 {lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M3 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 0 0 0 {name=M3 l=16u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 0 0 0 {name=l104 lab=ibias}
 C {lab_pin.sym} 3060 0 0 1 {name=l105 lab=vssa}
 T {null tail, one side; the resistor,
 not this current, sets g_null} 3070 55 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 0 0 0 {name=M24 l=16u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 0 0 0 {name=M24 l=16u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2640 0 0 0 {name=l106 lab=ibias}
 C {lab_pin.sym} 2680 0 0 1 {name=l107 lab=vssa}
 T {null tail, reference side} 2690 55 0 0 0.15 0.15 {}

@@ -145,7 +145,7 @@ lappend rows [list diodes_lower nmos {
 # diode M1 and of the tail M2 cross between the rows (M1 M2 over M2 M1), so
 # the pair shares one centroid in x and in y.
 lappend rows [list mirrors_upper nmos {
-    {XM3    nmos 4 16 nsrc_n vssa ibias}
+    {XM3    nmos 3 16 nsrc_n vssa ibias}
     {XM22_1 nmos 15 1 ibias ibias_mid ibias}
     {XM22_2 nmos 15 1 ibias ibias_mid ibias}
     {XM1_1  nmos 6 72 ibias_mid vssa ibias}
@@ -160,7 +160,7 @@ lappend rows [list mirrors_lower nmos {
     {XM1_2  nmos 6 72 ibias_mid vssa ibias}
     {XM23_3 nmos 15 1 tail tail_mid ibias}
     {XM23_4 nmos 15 1 tail tail_mid ibias}
-    {XM24   nmos 4 16 nsrc_p vssa ibias}
+    {XM24   nmos 3 16 nsrc_p vssa ibias}
 } {ibias} {vssa ibias ibias_mid tail_mid tail nsrc_p}]
 
 # Output sink and null pair, the turnaround diode M17 and the sink M18 A B B A.
