@@ -41,4 +41,19 @@ Over 229 clocks I_D alone gives 0.335 LSB, against 0.132 LSB for I_P alone over 
 | integrator, I_D devices XMD0 and XMD2 | 3 % |
 
 ## What would mend it
+
+The text below was written before the fix that follows it.
+
 The conversion term at 2 uA must fall from 0.363 to about 0.30 LSB at 27 C for the total to meet 0.4 LSB with the other terms as they are, about a third of its power. Most of it is the bias core's PMOS noise, and its flicker noise above all, which reaches I_D about three times more strongly than I_P at 10 kHz. A larger gate area for the core diode, its mirror and the slope copy (XMP1, XMP2 and XMP4), or a filter on `pb` ahead of the slope copy, would address it. The path that makes I_D carry more of it than I_P, presumably the slope gate loop that sets I_D against `vrst`, was not traced. Both cells are outside this change.
+
+## The fix
+
+The bias cell's mirror row was rebuilt for the scale's matching: every PMOS copy, the core diode MP1 and its mirror MP2 included, is now 16 um long at its own W/L, sixteen times the former gate area (scale matching note). That divides the flicker noise of MP1, MP2, MP4 and the `vrst` source MP7 by about sixteen. With the null tails then set to 3/16 um (null-tail note), `signoff sim signoff/corlex.toml noise --corner tt` gives:
+
+| term (LSB rms, `noise`, tt) | 27 C | 85 C |
+|---|---|---|
+| integration and de-integration, at 2 uA | 0.263 | 0.235 |
+| held null-loop noise | 0.215 | 0.219 |
+| total at 2 uA | 0.373 | 0.358 |
+
+The estimate meets the specification's 0.4 LSB again, with I_D's de-integration noise in it.
