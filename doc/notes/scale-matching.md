@@ -68,3 +68,16 @@ With the bias and slope devices of the change, the nominal spans are 192.7 (slow
 ## The converter over eight samples
 
 `make converter-mismatch` runs the `converter` bench with eight samples (seed 11) at slow_cold and at fast_hot outside CI, beside the `scale` bench at the same corners. The two decks draw from one seed over different device lists, so their ranges are compared, not sample by sample.
+
+The run was made on the tree before the bias cell's core diode and the rest of its mirror row went to 16 um (commit 512720d, with MP4 at 8.78 um), so its spans read about 0.5 codes above the `scale` figures above.
+
+| figure | slow_cold | fast_hot |
+|---|---|---|
+| `converter`, nominal (codes) | 193 | 208 |
+| `converter`, eight samples (codes) | 190 to 194 (seven samples) | 206 to 212 |
+| `converter`, sigma (codes) | | 1.9 |
+| `scale`, nominal (codes) | 192.7 | 207.1 |
+| `scale`, eight samples (codes) | 190.1 to 196.4 | 205.9 to 210.3 |
+| `scale`, sigma (codes) | 2.1 | 1.4 |
+
+Every converter sample that finished lies within 185 to 215, and the converter's spread is the prediction's within its one-code rounding. One slow_cold sample (110003) had not finished after the bench's 25 minutes, three times over, and gave no span. Its log shows no time-step error, only the run's slow progress, and its cause was not traced. It stays a listed miss of this record.
