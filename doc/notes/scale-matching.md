@@ -80,4 +80,4 @@ The run was made on the tree before the bias cell's core diode and the rest of i
 | `scale`, eight samples (codes) | 190.1 to 196.4 | 205.9 to 210.3 |
 | `scale`, sigma (codes) | 2.1 | 1.4 |
 
-Every converter sample that finished lies within 185 to 215, and the converter's spread is the prediction's within its one-code rounding. One slow_cold sample (110003) had not finished after the bench's 25 minutes, three times over, and gave no span. Its log shows no time-step error, only the run's slow progress, and its cause was not traced. It stays a listed miss of this record.
+Every converter sample that finished lies within 185 to 215, and the converter's spread is the prediction's within its one-code rounding. One slow_cold sample (110003) gave no span: signoff stopped it with "ngspice had not finished after 25 minutes (patience = 3 triples every time-out)". Its log shows no time-step error, only the run's slow progress, and its cause was not traced. It stays a listed miss of this record.
