@@ -14,10 +14,10 @@ C {ipin.sym} 1020 -150 0 1 {name=p6 lab=pre_b}
 C {iopin.sym} 40 -50 0 1 {name=p7 lab=ibias}
 N 40 -320 1060 -320 {lab=vdda}
 N 40 60 1060 60 {lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 1 {name=M3 w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -260 0 1 {name=M3 w=48u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirror output, at the current density of M7 so both pair drains sit alike} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=M4 w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode, equal to M3} 440 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=M4 w=48u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, equal to M3: W/L 48 keeps Vsg low for the pair's drain at fast_hot} 440 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -260 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 420 -260 0 1 {name=l2 lab=vdda}
 N 180 -320 180 -290 {lab=vdda}
@@ -28,9 +28,9 @@ N 360 -260 360 -200 {lab=mirror}
 N 360 -200 420 -200 {lab=mirror}
 N 180 -230 180 -190 {lab=stage}
 N 180 -190 180 -150 {lab=stage}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -120 0 0 {name=M1 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input on vin: 1 um2 of gate keeps its leakage near 0.4 pA at fast_hot} 20 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 1 {name=M2 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -120 0 0 {name=M1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input on vin: 16 um2 for matching, one finger of L 2 um since gate leakage grows with L} 20 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -120 0 1 {name=M2 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {equal to M1, gate on the output} 470 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -120 0 1 {name=l3 lab=vssa}
 C {lab_pin.sym} 420 -120 0 0 {name=l4 lab=vssa}
@@ -60,14 +60,14 @@ N 100 -50 100 -30 {lab=ibias}
 N 160 -50 160 0 {lab=ibias}
 N 140 0 160 0 {lab=ibias}
 N 160 0 260 0 {lab=ibias}
-C {sg13g2_pr/rhigh.sym} 570 -140 1 0 {name=R1 w=0.5e-6 l=50e-6 m=1 b=0 model=rhigh body=vssa spiceprefix=X}
-T {about 1/gm of M7: moves the zero off the right half plane} 480 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 -140 1 0 {name=C1 w=11.5e-6 l=11.5e-6 m=1 model=cap_cmim spiceprefix=X}
-T {0.2 pF Miller: phase margin with the WLR input on inp} 600 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 570 -140 1 0 {name=R1 w=0.5e-6 l=60e-6 m=1 b=0 model=rhigh body=vssa spiceprefix=X}
+T {about 2/gm of M7: a left half plane zero for margin with inp on} 480 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 660 -140 1 0 {name=C1 w=24e-6 l=24e-6 m=1 model=cap_cmim spiceprefix=X}
+T {0.86 pF Miller: about 1 MHz of loop gain, below the mirror pole} 600 -120 0 0 0.2 0.2 {}
 N 540 -190 540 -140 {lab=stage}
 N 600 -140 630 -140 {lab=zero}
 N 690 -140 720 -140 {lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -260 0 0 {name=M7 w=12u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -260 0 0 {name=M7 w=96u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {output stage, twice M4 for twice its current: reaches vin within 0.1 V of VDDA} 740 -300 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -260 0 1 {name=l7 lab=vdda}
 N 720 -320 720 -290 {lab=vdda}
@@ -86,6 +86,7 @@ N 480 -80 720 -80 {lab=out}
 N 720 -100 780 -100 {lab=out}
 N 780 -100 780 -200 {lab=out}
 N 780 -200 840 -200 {lab=out}
+C {lab_wire.sym} 780 -160 0 0 {name=l12 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -150 0 0 {name=M9 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {pass gate onto inp, as small as the input switches} 800 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -150 0 1 {name=M10 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
