@@ -1,5 +1,8 @@
 Corlex input kick: precharge of inp and the closing of sel_in
-.option method=gear reltol=1e-4
+* rshunt keeps every mismatch sample running. Without it a fast_hot sample stopped at the end of the
+* az_gm edge with a NaN in the Newton solution. It draws at most 0.13 pA from a node, under 0.01 %
+* of the 2 nA diode current.
+.option method=gear reltol=1e-4 rshunt=1e13
 
 * SUPPLIES
 vsupply_a vdda_src 0 {vdd}
