@@ -20,4 +20,4 @@ Each change below leaves every mismatch draw as it was (checked on the threshold
 Plain resistors in one cell at a time (bias, precharge or WLR) each let it run through, and so does the kit's resistor model kept in one cell alone, so no single resistor carries the stop. We conclude that it is the solver's, at a breakpoint of a circuit with 44 kit resistors, and not a fault of the circuit. The precharge cell's own Miller resistor is one of them.
 
 ## Fix
-The `kick` deck sets `rshunt = 1e13`, as the `converter` deck does. It draws at most 0.13 pA from any node, under 0.01 % of the 2 nA diode current, and the ammeter on the buffer's input reads about 0.12 pA more. The old cell's stopping sample runs through with it. With the new cell all 40 samples of the row (seeds 1 to 10, four corners) ran through.
+The `kick` deck sets `rshunt = 1e13`, as the `converter` deck does. It draws at most 0.13 pA from any node, under 0.01 % of the 2 nA diode current, and the ammeter on the buffer's input reads about 0.12 pA more. The old cell's stopping sample runs through with it. With the new cell all 40 samples of the row (seeds 1 to 10, four corners) ran through, and so did seed 11 with eight and with ten samples at fast_hot and slow_cold.
