@@ -60,3 +60,13 @@ The buffer adds 22 fF to `vin` (1.9 fF before, AC at 10 kHz in a scratch deck), 
 22 of the 40 samples fell outside 0.5 LSB before and 8 after. With seed 11, where the fast_hot stop showed (stop note), the old cell gave -1.46 to 0.17 LSB at fast_hot over eight samples, one of which stopped, and -0.93 to 1.17 LSB at slow_cold. The new cell gives -0.65 to -0.04 LSB at fast_hot and -0.14 to 0.39 LSB at slow_cold over ten samples, one outside 0.5 LSB. The buffer's input leakage reads 1.21 pA at fast_hot with nominal devices and 1.0 to 1.4 pA over the samples (0.64 pA before).
 
 The `input_kick_mismatch` row stays open. With the ±0.24 LSB that the other cells leave at the corners, every sample holds only if the buffer's error stays within about 1.5 mV, which asks for a spread of about 0.6 mV. Within the leakage and headroom bounds above the pair cannot reach that at the present current. Doubling the pair's current would allow twice its width at the same Vgs and take the spread to about 1.0 mV. The rest must come from the leakage into `inp` at fast_hot (the `sel_ref` PMOS and the WLR input) and from a longer settling of the WLR's inner nodes before the window.
+
+## Second attempt: twice the current and twice the pair
+Following the bound above, a scratch copy of the netlists took `ibias_pre` to twice its current (MP11 16/16 um, two fingers) and the pair to 16/2 um in two fingers, with the load as it is. `signoff sim` of the `kick` bench with ten samples (seeds 1 to 10, schematic core) gives:
+
+| corner | kick (LSB) | nominal kick (LSB) | buffer input leakage (pA) |
+|---|---|---|---|
+| tt | -0.12 to 0.50 | 0.13 | 0.55 to 0.79 |
+| fast_hot | -0.50 to 0.11 | -0.21 | 1.92 to 2.57 |
+
+Two of twenty samples still lie just outside 0.5 LSB (0.505 at tt, -0.502 at fast_hot), and the wider pair's gate draws 1.9 to 2.6 pA from `vin` at fast_hot, which would break the `precharge_leakage` row (at most 2 pA). The change was therefore not kept. The spread falls as expected (sigma 0.18 LSB against about 0.29), so what remains is the systematic part that the other cells leave (+0.2 LSB at the slow corners, -0.24 at fast_hot), which the next attempt must take out at its source (the `sel_ref` PMOS leakage into `inp`, and the WLR's inner nodes still settling when the window opens).
