@@ -1,6 +1,6 @@
 # Kick bench stop at fast_hot
 
-With the former precharge cell, the `kick` bench at fast_hot with eight samples and seed 11 stopped in sample 110005 at 2.201 us with "timestep too small", trouble reported on `vdda`. That instant is the end of the `az_gm` edge, one breakpoint of the control sources. The other fifteen samples of that run ran through.
+With the former precharge cell, the `kick` bench at fast_hot with eight samples and seed 11 stopped in sample 110005 at 2.201 us with "timestep too small", trouble reported on `vdda`. That instant is the end of the `az_gm` edge, one breakpoint of the control sources. The other fifteen samples of that run ran through, and with ten samples and the same seed 110005 was again the only one that stopped.
 
 ## Trace
 We ran the sample's own deck again with ngspice's debug output. The Newton solution holds a NaN at every retry after the breakpoint, down to a step of 1e-20 s. A NaN spreads to every node in one solve, and ngspice names the first node of its list that fails the convergence test, which in this deck is `vdda`. The supply and its 5 Ohm wiring are not the cause. The same sample also shows NaNs during the gmin stepping of its operating point, as do samples that ran through, and a singular-matrix warning on an inner node of the WLR's drawn rhigh resistor.
