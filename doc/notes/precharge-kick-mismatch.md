@@ -41,11 +41,14 @@ The nominal systematic offset fell from -0.28 to -0.43 mV to -0.10 to -0.15 mV, 
 
 The buffer adds 22 fF to `vin` (1.9 fF before, AC at 10 kHz in a scratch deck), which brings the whole node to about 690 fF with the bench source. The `converter` bench with the new cell gives:
 
-| figure | slow_hot | fast_hot | before (README) |
-|---|---|---|---|
-| `vin` error after the step from 2 uA to 2 nA (LSB) | -0.27 | -0.25 | -0.24 / -0.22 |
-| codes at 2 nA / 63 nA / 2 uA | 28 / 128 / 229 | 24 / 128 / 236 | unchanged |
-| input current error before the window (%) | 0.001 | 0.019 | 0.002 / 0.019 |
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| `vin` error after the step from 2 uA to 2 nA (LSB) | -0.10 | -0.05 | -0.27 | -0.25 |
+| the same with the former cell, last whole sign-off run (LSB) | -0.09 | -0.04 | -0.24 | -0.22 |
+| codes at 2 nA / 63 nA / 2 uA | 29 / 128 / 229 | 34 / 128 / 222 | 28 / 128 / 229 | 24 / 128 / 236 |
+| input current error before the window (%) | 0.004 | 0.003 | 0.001 | 0.019 |
+
+The codes are those of the former cell. The `model` bench at tt (DNL 0.22 LSB, INL 2.22 LSB), the `power` bench (10.0 uW, `vrst` move 81.1 uV) the `null_settle` bench at every corner (0.024 LSB at slow_cold) and the `residual` bench with nominal devices (0.003 and 0.023 LSB at slow_cold and slow_hot) give about the figures they gave before. The `residual` bench was not run with its ten samples.
 
 ## Results
 `kick` bench, ten samples with the row's seeds (1 to 10), extracted core, old cell against new cell:
