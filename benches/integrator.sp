@@ -1,6 +1,6 @@
 Corlex integrator, the real excursion from the real bias
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e13
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -72,7 +72,9 @@ cwire_vdump vdump 0 60f
 .control
 set num_threads=1
 save vdda vout vsum cmp i(vmeter_dump)
-tran 2n 84u 0 20n
+* A step of at most 10 ns: one mismatch sample at tt stopped at 20 ns with a time step too
+* small on the bias cell's nb node (integrator bench stall note).
+tran 2n 84u 0 10n
 meas tran vsupply find v(vdda) at=1u
 let half = vsupply / 2
 meas tran vstart find v(vout) at=3.55u
