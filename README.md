@@ -24,59 +24,66 @@ Once the offset is held, a small buffer of `vin` precharges `inp` for 1.6 us, so
   [sequencer, SystemVerilog] --> phases, non-overlap, delayed auto-zero, precharge, window, counter, code, valid
 ```
 
-The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by two Magic scripts on the kit's device generators, `layout/logpair.tcl` and `layout/wlr.tcl`, and `make layout` writes their GDS under `build/`. Every bench of `signoff/corlex.toml` simulates the extracted core; the other blocks are simulated from their schematics with estimated wire loads.
-
-| drawn cell | area | picture |
-|---|---|---|
-| `logpair` | 743 um2 | `doc/layout/logpair.png` |
-| `wlr` | 26,863 um2 | `doc/layout/wlr.png` |
-
 ## Results
-
-Every figure below comes from one whole `signoff run signoff/corlex.toml` on this tree, at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). The bench that made each figure is named beside it, and `doc/datasheet.md` gives the same figures as the IP's datasheet.
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| code at 2 nA / 63 nA / 2 uA | 29 / 128 / 229 | 34 / 128 / 222 | 28 / 128 / 229 | 24 / 128 / 236 | monotonic | `converter` |
-| span (codes) | 200 | 188 | 201 | 212 | 185 to 215 | `converter` |
+| code at 2 nA / 63 nA / 2 uA | 28 / 128 / 231 | 31 / 128 / 223 | 28 / 128 / 229 | 26 / 128 / 233 | monotonic | `converter` |
+| span (codes) | 203 | 192 | 201 | 207 | 185 to 215 | `converter` |
+| span predicted, 10 mismatch samples (codes) | 201.0 to 205.0 | 191.4 to 195.2 | 200.3 to 203.6 | 205.1 to 208.4 | 185 to 215 | `scale` |
 | code at 63 nA | 128 | 128 | 128 | 128 | 125 to 131 | `converter` |
-| `vin` error after a step from 2 uA to 2 nA (LSB) | -0.09 | -0.04 | -0.24 | -0.22 | within 0.5 | `converter` |
-| input current error before the window (%) | 0.004 | 0.003 | 0.002 | 0.019 | at most 1 | `converter` |
-| `vout` headroom at 2 uA (mV) | 473 | 410 | 327 | 402 | at least 150 | `converter` |
-| model DNL, 1024-point ramp (LSB) | 0.22 | 0.11 | 0.21 | 0.24 | at most 0.5 | `model` |
-| model INL, 1024-point ramp (LSB) | 2.22 | 1.14 | 1.77 | 2.27 | at most 3 | `model` |
-| model monotonic, seven inputs | 1 | 1 | 1 | 1 | 1 | `model` |
-| model span against the converter's at tt (codes) | 200 against 200 | | | | within 3 | `model`, `converter` |
-| residual at Iin = Iref, 10 seeds (LSB) | | -0.75 to 0.80 (both slow corners) | | | within 3 | `residual` |
-| residual, nominal devices (LSB) | | 0.01 | 0.03 | | within 0.5 | `residual` |
-| input kick at 2 nA (LSB) | 0.08 | 0.19 | 0.17 | -0.31 | within 0.5 | `kick` |
-| offset-loop phase margin (deg) | 83.4 | 84.8 | 83.7 | 81.3 | at least 55 | `offset_loop` |
-| integrator phase margin (deg) | 88.6 | 96.2 | 89.8 | 78.7 | at least 55 | `integrator_amp` |
-| comparator delay (ns) | 33.8 | 54.5 | 39.1 | 18.4 | at most 60 | `comparator` |
-| comparator trip error (LSB) | -0.17 | -0.27 | -0.20 | -0.09 | within 0.3 | `comparator` |
-| comparator trip error, 10 samples (LSB) | -0.19 to -0.13 | | | | within 0.3 | `comparator` |
-| I_D against I_P (%) | -0.004 | -0.004 | -0.006 | -0.005 | within 0.12 | `integrator` |
-| I_D against I_P, 10 samples, sigma (%) | 0.24 | | | | at most 0.4 | `integrator` |
-| I_D settled after power-up (us) | 182 | 251 | 215 | 130 | at most 424 | `startup` |
-| stored WLR offset after four auto-zeros (LSB) | 0.0001 | 0.024 | 0.001 | 0.0001 | at most 0.1 | `null_settle` |
+| `vin` error after a step from 2 uA to 2 nA (LSB) | -0.10 | -0.05 | -0.27 | -0.24 | within 0.5 | `converter` |
+| input current error before the window (%) | 0.004 | 0.003 | 0.001 | 0.016 | at most 1 | `converter` |
+| `vout` headroom at 2 uA (mV) | 485 | 417 | 336 | 439 | at least 150 | `converter` |
+| model DNL, 1024-point ramp (LSB) | 0.20 | 0.14 | 0.21 | 0.22 | at most 0.5 | `model` |
+| model INL, 1024-point ramp (LSB) | 2.44 | 0.97 | 1.99 | 2.30 | at most 3 | `model` |
+| model span against the converter's at tt (codes) | 204 against 203 | | | | within 3 | `model`, `converter` |
+| residual at Iin = Iref, 10 seeds (LSB) | | -0.68 to 0.84 | -0.53 to 0.65 | | within 3 | `residual` |
+| residual, nominal devices (LSB) | | -0.01 | 0.01 | | within 0.5 | `residual` |
+| input kick at 2 nA (LSB) | 0.14 | 0.24 | 0.24 | -0.21 | within 0.5 | `kick` |
+| input kick, 10 mismatch samples (LSB) | -0.21 to 0.72 | -0.12 to 0.84 | -0.08 to 0.79 | -0.54 to 0.33 | within 0.5 (open) | `kick` |
+| offset-loop phase margin (deg) | 82.0 | 83.7 | 82.4 | 79.6 | at least 55 | `offset_loop` |
+| integrator phase margin (deg) | 88.2 | 95.9 | 89.6 | 78.4 | at least 55 | `integrator_amp` |
+| slope gate loop phase margin (deg) | 64.7 | 68.5 | 69.3 | 60.5 | at least 55 | `slope_loop` |
+| `vdump` follower phase margin (deg) | 90.5 | 90.6 | 90.8 | 90.5 | at least 55 | `vdump_loop` |
+| WLR cascode phase margin (deg) | 78.1 | 77.7 | 79.0 | 79.3 | at least 55 | `cascode_loop` |
+| precharge buffer phase margin, `pre` open / closed (deg) | 97.5 / 84.8 | 105.7 / 94.5 | 94.9 / 83.2 | 84.7 / 72.1 | at least 55 | `precharge_loop` |
+| comparator delay (ns) | 25.7 | 41.2 | 31.1 | 11.3 | at most 60 | `comparator` |
+| comparator trip error (LSB) | -0.13 | -0.21 | -0.16 | -0.06 | within 0.3 | `comparator` |
+| comparator trip error, 10 samples (LSB) | -0.15 to -0.10 | -0.24 to -0.17 | -0.17 to -0.12 | | within 0.3 | `comparator` |
+| I_D against I_P (%) | -0.022 | -0.025 | -0.028 | -0.019 | within 0.12 | `integrator` |
+| I_D against I_P, 10 samples, sigma (%) | 0.23 | | | | at most 0.4 | `integrator` |
+| I_D settled after power-up (us) | 226 | 307 | 267 | 164 | at most 424 | `startup` |
+| stored WLR offset after four auto-zeros (LSB) | under 0.0001 | 0.030 | 0.001 | under 0.0001 | at most 0.1 | `null_settle` |
 | bias start-up from a 10 us ramp | starts | starts | starts | starts | starts | `startup` |
-| input noise, 27 C / 85 C (LSB rms) | 0.330 / 0.312 | | | | at most 0.4 | `noise` (estimate from .noise) |
-| `vrst` move over a conversion (uV) | 81.1 | | | | at most 120 | `power` |
-| analog power (uW) | 10.0 | | | | at most 20 | `power` |
+| input noise, 27 C / 85 C (LSB rms) | 0.374 / 0.360 | | | | at most 0.4 | `noise` (estimate from .noise) |
+| `vrst` move over a conversion (uV) | 85.2 | | | | at most 120 | `power` |
+| analog power (uW) | 11.2 | | | | at most 20 | `power` |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | | | | 0 | `sequencer` |
 | sequencer setup / hold slack, worse of slow and fast, 5 % derate (ns) | 4.57 / 0.13 | | | | at least 0 | `flow` |
 | sequencer route violations | 0 | | | | 0 | `flow` |
 | logic power at 5 MHz, typical library (uW) | 18.4 | | | | reported | `flow` |
 
-The `model` bench runs the `logpair`, `wlr`, `integrator`, `comparator` and `kick` decks again at its corner, on the same cells, takes the model's parameters from their logs (`python/corlex/model_params.py`) and runs the real-number model (`model/corlex_model.sv`) under the sequencer RTL in Icarus. The kick deck runs there at seven input levels, so the model carries the precharge's remaining disturbance of `vin` against the input current. At tt its seven codes are the converter's own.
+Every figure above comes from one whole `signoff run signoff/corlex.toml` on this tree (`.ci/run` on a clean clone), at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). A range is the spread over the row's mismatch samples. `doc/datasheet.md` gives the same figures as the IP's datasheet.
+
+The `model` bench runs the `logpair`, `wlr`, `integrator`, `comparator` and `kick` decks again at its corner, on the same cells, takes the model's parameters from their logs (`python/corlex/model_params.py`) and runs the real-number model (`model/corlex_model.sv`) under the sequencer RTL in Icarus. The kick deck runs there at seven input levels, so the model carries the precharge's remaining disturbance of `vin` against the input current.
 
 The sequencer's testbench runs around the model, with the model's parameter file from the `model` bench at tt kept in `tests/cases/`. It checks every code against the code that the model's transfer gives for the integration and hold that the sequencer produced, scans the input from 0.3 nA to 30 uA so that every code, `under` and `over` come up, and stops the clock and resets in each phase. The sequencer goes through the kit's OpenROAD flow with one script (`flow/run.sh`) and is timed by OpenSTA on the routed block, one Liberty corner at a time.
 
-Four planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`), the WLR's bump device on `inn` wired to `inp` in the schematic and the layout script (`model_dnl`, 0.64 LSB at tt) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
+Four planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`), the WLR's bump device on `inn` wired to `inp` in the schematic and the layout script (`model_dnl`) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
 
-The span holds at every corner. Its spread between slow_cold and fast_hot (12 %) is what the log pair and the WLR give (n_p / K), and the slope units are thick-oxide devices so that alpha stays within 0.5 % over the corners (span scale note). The stretch goal of 192 to 208 codes is missed at slow_cold and fast_hot. The model's INL was 4.8 LSB at tt with a symmetric bump pair, most of it from the log diode's moderate inversion at 2 uA. The bump pair now has four fingers on `inp` against one on `inn`, which tilts the WLR's Gm against the diode and brings the INL to 2.3 LSB at worst (model INL note). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.5 to 20.4 % against 2 %), a row that stays open.
+The span holds at every corner, and over ten mismatch samples at every corner on the `scale` bench, which computes the span from operating points of the bias cell, the WLR at the log pair's levels with its offset nulled, and the slope chain. The scale's mismatch came from three small mirrors near weak inversion (the WLR's tail and turnaround mirrors and the bias outputs that set alpha), which now have the gate area that their inversion level needs. The WLR's tail mirror also carried 1.09 times I_B at fast_hot, and with its lower half at W/L 1/6 the spread between slow_cold and fast_hot fell from 12 % to 8 %, and the span now meets the stretch goal of 192 to 208 codes at every corner (scale matching note). The whole converter over eight samples at slow_cold and fast_hot, outside CI, is recorded there beside the prediction. The model's INL was 4.8 LSB at tt with a symmetric bump pair, most of it from the log diode's moderate inversion at 2 uA. The bump pair now has four fingers on `inp` against one on `inn`, which tilts the WLR's Gm against the diode and brings the INL to 2.4 LSB at worst (model INL note). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.3 to 21.8 % against 2 %), a row that stays out of reach with its three recorded attempts.
 
-The noise figure is an estimate: ngspice has no periodic noise analysis, so the WLR, log-pair and slope-source noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, and the held null-loop term from a .noise of the closed null loop. The integrating amplifier's and the comparator's own noise are not in it.
+The noise figure is an estimate, since ngspice has no periodic noise analysis. The WLR, log-pair and I_P noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, I_D's from a .noise of the de-integration state weighted by the de-integration, the held null-loop term from a .noise of the closed null loop, and the integrating amplifier's and the comparator's own noise from .noise runs of their own (datasheet, Noise).
+
+The input kick over mismatch is open: 9 of its 40 samples over the four corners lie outside 0.5 LSB. The precharge buffer's offset was cut from 6.4 to 1.7 mV within the bounds of its gate leakage and drain headroom, and what is left is the systematic kick that the switches and the WLR leave, about 0.24 LSB (precharge kick note).
+
+The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by two Magic scripts on the kit's device generators, `layout/logpair.tcl` and `layout/wlr.tcl`, and `make layout` writes their GDS under `build/`. Every bench of `signoff/corlex.toml` simulates the extracted core; the other blocks are simulated from their schematics with estimated wire loads.
+
+| drawn cell | area | picture |
+|---|---|---|
+| `logpair` | 743 um2 | `doc/layout/logpair.png` |
+| `wlr` | 62,291 um2 | `doc/layout/wlr.png` |
 
 Every open row, with its figure and reason, is listed in `signoff/pending`.
 
@@ -95,13 +102,15 @@ Runs outside CI, whose results are recorded in `doc/notes/`:
 | target | what it runs | note |
 |---|---|---|
 | `make span-prediction` | the span predicted from the `wlr` and `startup` benches at every corner | span scale over the corners |
-| `make transfer` | the converter at seven log-spaced inputs at tt, slow_cold and fast_hot, with the end-point INL | transfer at seven inputs |
+| `make scale-sources` | each device's one-sigma share of the span, alpha and K at slow_cold | scale over mismatch |
+| `make converter-mismatch` | the converter with eight mismatch samples at slow_cold and fast_hot, beside the `scale` prediction | scale over mismatch |
+| `make transfer` | the converter at seven log-spaced inputs at tt, slow_cold and fast_hot, and at fast and hot with 1.08 V, with the end-point INL | transfer at seven inputs |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | crossings |
 | `make logpair-sweep` | the log diode geometry sweep | log pair geometry |
 | `make layout-picture` | the pictures of the drawn core | |
 | `make flow` | the sequencer through the kit's OpenROAD flow, without the timing report | |
 | `make model-params-case` | the model bench at tt, whose parameter file the sequencer testbench reads from `tests/cases/model_params_tt.txt` | |
-| `make datasheet-plots` | the datasheet's plots from the last whole sign-off run | |
+| `make datasheet-plots` | the datasheet's plots from the last whole sign-off run and the last transfer run | |
 
 ## Sign-off
 
