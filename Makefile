@@ -83,7 +83,7 @@ model-params-case: all
 # DATASHEET PLOTS FROM THE LAST WHOLE SIGN-OFF RUN AND THE LAST TRANSFER RUN
 datasheet-plots:
 	PYTHONPATH=python $(PYTHON) -m corlex.datasheet_plots build/signoff/corlex/spec doc/datasheet \
-	  --transfer build/transfer/spec
+	  $(if $(wildcard build/transfer/spec),--transfer build/transfer/spec)
 
 clean:
 	rm -rf build

@@ -72,27 +72,29 @@ Minimum, typical and maximum are taken over the four corners of the specificatio
 |---|---|---|---|---|---|
 | resolution | | 8 | | bits | |
 | conversion rate | | 10 | | kS/s | |
-| code at 2 nA | 24 | 29 | 34 | | extracted, `converter` |
+| code at 2 nA | 26 | 28 | 31 | | extracted, `converter` |
 | code at 63 nA | 128 | 128 | 128 | | extracted, `converter` |
-| code at 2 uA | 222 | 229 | 236 | | extracted, `converter` |
-| span, 2 nA to 2 uA | 188 | 200 | 212 | codes | extracted, `converter` |
+| code at 2 uA | 223 | 231 | 233 | | extracted, `converter` |
+| span, 2 nA to 2 uA | 192 | 203 | 207 | codes | extracted, `converter` |
+| span predicted, 10 mismatch samples at each corner | 191.4 | | 208.4 | codes | extracted, `scale` |
 | step at tt, 60 dB over the span | | 0.30 | | dB/code | extracted, `converter` |
-| DNL, 1024-point ramp | 0.11 | 0.22 | 0.24 | LSB | model |
-| INL, 1024-point ramp | 1.14 | 2.22 | 2.27 | LSB | model |
-| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.75 | | 0.80 | LSB from 128 | extracted, `residual` |
-| input-referred noise, 27 C and 85 C at tt | | 0.33 / 0.31 | | LSB rms | extracted, `noise` (estimate) |
-| `vin` error after a step from 2 uA to 2 nA | -0.24 | -0.09 | -0.04 | LSB | extracted, `converter` |
-| error of the diode current before each window, 2 nA to 2 uA | 0.002 | 0.004 | 0.019 | % | extracted, `converter` |
-| mean `vin` error at 2 nA from the precharge | -0.31 | 0.08 | 0.19 | LSB | extracted, `kick` |
+| DNL, 1024-point ramp | 0.14 | 0.20 | 0.22 | LSB | model |
+| INL, 1024-point ramp | 0.97 | 2.44 | 2.44 | LSB | model |
+| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.68 | | 0.84 | LSB from 128 | extracted, `residual` |
+| input-referred noise, 27 C and 85 C at tt | | 0.374 / 0.360 | | LSB rms | extracted, `noise` (estimate) |
+| `vin` error after a step from 2 uA to 2 nA | -0.27 | -0.10 | -0.05 | LSB | extracted, `converter` |
+| error of the diode current before each window, 2 nA to 2 uA | 0.001 | 0.004 | 0.016 | % | extracted, `converter` |
+| mean `vin` error at 2 nA from the precharge | -0.21 | 0.14 | 0.24 | LSB | extracted, `kick` |
+| the same, 10 mismatch samples at each corner (open, 9 of 40 outside 0.5) | -0.54 | | 0.84 | LSB | extracted, `kick` |
 | current drawn from `vin` by the precharge buffer | 0.04 | 0.12 | 0.64 | pA | extracted, `kick` |
-| analog supply power at tt, 10 kS/s | | 10.0 | | uW | extracted, `power` |
+| analog supply power at tt, 10 kS/s | | 11.2 | | uW | extracted, `power` |
 | logic power at tt, 5 MHz | | 18.4 | | uW | flow, `flow` |
 | first valid code after reset | | 5 | | conversions | sequencer |
-| I_D settled after a 10 us supply ramp | 130 | 182 | 251 | us | extracted, `startup` |
+| I_D settled after a 10 us supply ramp | 164 | 226 | 307 | us | extracted, `startup` |
 
 The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error.
 
-The model and the transistors give the same span at tt (200 codes from both).
+The model and the transistors agree on the span at tt within one code (204 and 203 codes).
 
 ## Transfer curve
 
@@ -137,17 +139,17 @@ ngspice has no periodic noise analysis, so the noise is an estimate. The `noise`
 
 | term at tt (LSB rms) | 27 C | 85 C |
 |---|---|---|
-| integration and de-integration, at 2 uA | 0.363 | 0.324 |
-| held null-loop noise | 0.222 | 0.222 |
+| integration and de-integration, at 2 uA | 0.264 | 0.235 |
+| held null-loop noise | 0.216 | 0.220 |
 | integrating amplifier | 0.002 | 0.002 |
-| comparator | 0.150 | 0.156 |
-| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.451 | 0.422 |
+| comparator | 0.153 | 0.160 |
+| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.374 | 0.360 |
 
-The total exceeds the specification's 0.4 LSB at both temperatures. Its largest part is I_D's noise over the long de-integration at 2 uA, and the largest share of that comes from the bias cell's PMOS core diode, mainly its flicker noise.
+The largest part is I_D's noise over the long de-integration at 2 uA, most of it the bias cell's own noise, which the mirror row of 16 um devices keeps within the specification's 0.4 LSB (noise de-integration note). These figures are from the whole sign-off run on a clean clone (`noise` bench).
 
 ## Power
 
-The analog supply draws 10.0 uW at tt and 10 kS/s, with the input and reference currents excluded (`power` bench, one conversion at 63 nA). The sequencer, placed and routed by the kit's OpenROAD flow, takes 18.4 uW at 5 MHz on the typical library (1.2 V, 25 C), nearly all of it in the clock tree and the registers' clock pins (`flow` bench, OpenSTA's report of the routed block). It has 308 cells on 4,948 um2 (the flow's final report), meets setup with 4.57 ns and hold with 0.13 ns to spare at the worse of its slow and fast corners with a 5 % derate, and routes with no violation.
+The analog supply draws 11.2 uW at tt and 10 kS/s, with the input and reference currents excluded (`power` bench, one conversion at 63 nA). The sequencer, placed and routed by the kit's OpenROAD flow, takes 18.4 uW at 5 MHz on the typical library (1.2 V, 25 C), nearly all of it in the clock tree and the registers' clock pins (`flow` bench, OpenSTA's report of the routed block). It has 308 cells on 4,948 um2 (the flow's final report), meets setup with 4.57 ns and hold with 0.13 ns to spare at the worse of its slow and fast corners with a 5 % derate, and routes with no violation.
 
 ## Layout
 
@@ -156,7 +158,7 @@ The log pair and the WLR with C_AZ are drawn in common centroid. The other block
 | cell | area | picture |
 |---|---|---|
 | log pair | 743 um2 | ![log pair](layout/logpair.png) |
-| WLR with C_AZ | 26,863 um2 | ![WLR](layout/wlr.png) |
+| WLR with C_AZ | 62,291 um2 | ![WLR](layout/wlr.png) |
 
 ## Plots
 

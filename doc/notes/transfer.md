@@ -21,3 +21,7 @@ The first cut gave 6.5 LSB at tt. The precharge took out the low-end bend (the 2
 ## The log diode's share
 
 An operating-point sweep of one log diode alone (two 40/0.5 um segments, seven log-spaced currents) puts its own end-point error at 3.6 codes at tt, 4.2 at slow_cold and 2.5 at fast_hot, at 200 nA in each case, so the diode makes most of the 4.3 LSB. A wider diode would lower its inversion coefficient at 2 uA, but the width is held by the low end. The kit's model raises the threshold of a single wide finger, so one 80 um finger needs 46 mV more gate voltage than the 40 um one at 2 nA at tt. Two 40 um stacks in parallel would take the diode's share to 1.7 codes at tt, but would leave only about 3 phiT (94 mV) across the diode at 2 nA at fast_hot, where the log pair's row asks for at least 3. The diode is therefore kept, and the rest of the bow (about 1 code at tt) comes from the WLR's Gm, whose larger hump lies on the side where `inp` falls (WLR linearity note). An even-order term in the WLR against the top-end expansion, as the plan's risks allow, is the next thing to try.
+
+## Not yet rerun
+
+The table above is from the tree before the scale's mirrors were matched. `make transfer` now also runs fast_hot with both supplies at 1.08 V, and `make datasheet-plots` adds its seven codes to the datasheet's transfer plot when a transfer run is present. Neither run has been made on the present tree, so the datasheet's plot still shows the converter bench's three inputs only.
