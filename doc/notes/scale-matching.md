@@ -81,3 +81,7 @@ The run was made on the tree before the bias cell's core diode and the rest of i
 | `scale`, sigma (codes) | 2.1 | 1.4 |
 
 Every converter sample that finished lies within 185 to 215, and the converter's spread is the prediction's within its one-code rounding. One slow_cold sample (110003) gave no span: signoff stopped it with "ngspice had not finished after 25 minutes (patience = 3 triples every time-out)". Its log shows no time-step error, only the run's slow progress, and its cause was not traced. It stays a listed miss of this record.
+
+## Final figures
+
+With MP4 at 8.74 um and the bias cell's whole mirror row at 16 um, the whole sign-off run on a clean clone (commit 216955d) gives converter spans of 203, 192, 201 and 207 codes at tt, slow_cold, slow_hot and fast_hot, inside the stretch goal at every corner, and `span_mismatch` from 191.4 to 208.4 codes over the 40 samples.
