@@ -100,7 +100,7 @@ The model and the transistors agree on the span at tt within one code (204 and 2
 
 ![Code against input current, model at each corner and the converter bench's three inputs](datasheet/transfer.png)
 
-The lines are the model at each corner. The circles are the whole converter on transistors (extracted core) at 2 nA, 63 nA and 2 uA. The step grows slightly from the low end to the top, because the input diode leaves weak inversion near 2 uA. The WLR's bump pair is made asymmetric to take most of that out.
+The lines are the model at each corner. The circles are the whole converter on transistors (extracted core) at 2 nA, 63 nA and 2 uA, and the crosses the converter at seven inputs from `make transfer` (tt, slow_cold and fast_hot; transfer note). The step grows slightly from the low end to the top, because the input diode leaves weak inversion near 2 uA. The WLR's bump pair is made asymmetric to take most of that out.
 
 ## Linearity
 

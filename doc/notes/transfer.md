@@ -22,6 +22,20 @@ The first cut gave 6.5 LSB at tt. The precharge took out the low-end bend (the 2
 
 An operating-point sweep of one log diode alone (two 40/0.5 um segments, seven log-spaced currents) puts its own end-point error at 3.6 codes at tt, 4.2 at slow_cold and 2.5 at fast_hot, at 200 nA in each case, so the diode makes most of the 4.3 LSB. A wider diode would lower its inversion coefficient at 2 uA, but the width is held by the low end. The kit's model raises the threshold of a single wide finger, so one 80 um finger needs 46 mV more gate voltage than the 40 um one at 2 nA at tt. Two 40 um stacks in parallel would take the diode's share to 1.7 codes at tt, but would leave only about 3 phiT (94 mV) across the diode at 2 nA at fast_hot, where the log pair's row asks for at least 3. The diode is therefore kept, and the rest of the bow (about 1 code at tt) comes from the WLR's Gm, whose larger hump lies on the side where `inp` falls (WLR linearity note). An even-order term in the WLR against the top-end expansion, as the plan's risks allow, is the next thing to try.
 
-## Not yet rerun
+## On the tree with the matched scale mirrors
 
-The table above is from the tree before the scale's mirrors were matched. `make transfer` now also runs fast_hot with both supplies at 1.08 V, and `make datasheet-plots` adds its seven codes to the datasheet's transfer plot when a transfer run is present. Neither run has been made on the present tree, so the datasheet's plot still shows the converter bench's three inputs only.
+`make transfer` on commit 47698a0, the same cells as the clean-clone sign-off run, now also at fast and hot with both supplies at 1.08 V:
+
+| input | tt | slow_cold | fast_hot | fast_hot, 1.08 V |
+|---|---|---|---|---|
+| 2 nA | 28 | 31 | 26 | 28 |
+| 6.3 nA | 61 | 64 | 58 | 59 |
+| 20 nA | 95 | 96 | 93 | 93 |
+| 63 nA | 128 | 128 | 128 | 128 |
+| 200 nA | 161 | 159 | 162 | 162 |
+| 632 nA | 195 | 191 | 197 | 197 |
+| 2 uA | 231 | 223 | 233 | 234 |
+| span | 203 | 192 | 207 | 206 |
+| end-point INL (LSB) | 2.3 | 1.0 | 2.5 | 3.7 |
+
+The end-point INL fell from 4.3, 3.3 and 5.7 LSB, mostly because the WLR's tail now holds its ratio to I_B at the top of the range. At fast and hot with 1.08 V the 2 nA end sits only 0.12 V below VDDA at the WLR input, and the INL there is 3.7 LSB, against the model's row of 3 LSB at the signed-off corners. `make datasheet-plots` puts these codes on the datasheet's transfer plot.
