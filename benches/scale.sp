@@ -69,8 +69,7 @@ if abs($inull) > 2e-12
   echo "the null did not converge: $inull A"
   let void = null_not_converged
 end
-let value = -i(vout)
-set iout_null = $&value
+set iout_null = $inull
 let value = i(vmeter_wlr)
 set ib = $&value
 let value = i(vmeter_deint)
