@@ -72,7 +72,8 @@ cwire_vdump vdump 0 60f
 .control
 set num_threads=1
 save vdda vout vsum out i(vmeter_cmp)
-tran 2n 96u 0 20n
+* A 10 ns largest step: with 20 ns the solver stalled in the integrator's I_P mirror at tt.
+tran 2n 96u 0 10n
 let vd = v(vout) - v(vsum)
 meas tran vsupply find v(vdda) at=1u
 let half = vsupply / 2
