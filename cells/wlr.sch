@@ -117,17 +117,19 @@ N 1400 -250 1400 -210 {lab=tail}
 N 800 -210 800 -170 {lab=tail}
 C {lab_wire.sym} 700 -210 0 0 {name=l7 lab=tail}
 T {BUMP} 1300 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -560 0 0 {name=M8 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 -560 0 0 {name=l114 lab=inp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -560 0 0 {name=M9 l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -560 0 0 {name=l114 lab=inn}
 C {lab_pin.sym} 1400 -560 0 1 {name=l115 lab=vssa}
-T {bump, four input-device fingers
-against M9's one: centres the bump
-near +47 mV of vd, so Gm leans
+T {bump, one 12 um finger on inn: with
+M8's body effect it centres the bump
+near +36 mV of vd, so Gm leans
 against the log diode at 2 uA} 1470 -640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -700 0 0 {name=M9 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 -700 0 0 {name=l116 lab=inn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -700 0 0 {name=M8 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 -700 0 0 {name=l116 lab=inp}
 C {lab_pin.sym} 1400 -700 0 1 {name=l117 lab=vssa}
-T {bump, one input-device finger} 1470 -750 0 0 0.15 0.15 {}
+T {bump, four input-device fingers on inp, on top,
+so at 2 nA it is a weak follower and draws no
+gate current from vin} 1470 -770 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -420 0 0 {name=M10 l=16u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -420 0 1 {name=l118 lab=vssa}
 T {bump degeneration, equal to
@@ -151,14 +153,14 @@ N 1400 -340 1340 -340 {lab=bump_deg}
 N 1340 -340 1340 -280 {lab=bump_deg}
 N 1340 -280 1360 -280 {lab=bump_deg}
 C {lab_wire.sym} 1400 -365 0 0 {name=l10 lab=bump_deg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -700 0 0 {name=M11 l=3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -700 0 0 {name=M11 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -700 0 1 {name=l120 lab=vdda}
-T {leg load, W/L 27 keeps the input drain
-3 phiT above its source at 2 nA, fast_hot} 530 -750 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -700 0 1 {name=M12 l=3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {leg load, W/L 60 keeps the input drain
+2.6 phiT above its source at 2 nA, ff, 1.08 V, 85 C} 530 -750 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -700 0 1 {name=M12 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1000 -700 0 0 {name=l121 lab=vdda}
-T {leg load, W/L 27 keeps the input drain
-3 phiT above its source at 2 nA, fast_hot} 1070 -750 0 0 0.15 0.15 {}
+T {leg load, W/L 60 keeps the input drain
+2.6 phiT above its source at 2 nA, ff, 1.08 V, 85 C} 1070 -750 0 0 0.15 0.15 {}
 N 600 -800 600 -730 {lab=vdda}
 N 1000 -800 1000 -730 {lab=vdda}
 N 600 -670 600 -640 {lab=leg_p}
@@ -174,14 +176,14 @@ N 1060 -640 1060 -700 {lab=leg_n}
 N 1060 -700 1040 -700 {lab=leg_n}
 C {lab_wire.sym} 1000 -615 0 1 {name=l12 lab=leg_n}
 T {OUTPUT} 1760 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -700 0 0 {name=M13 l=3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -700 0 0 {name=M13 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -700 0 0 {name=l122 lab=leg_p}
 C {lab_pin.sym} 2060 -700 0 1 {name=l123 lab=vdda}
 T {output source, 1:1 with M11} 2070 -785 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -560 0 0 {name=M14 l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -560 0 1 {name=l124 lab=vdda}
 T {cascode on vrst, output conductance} 2125 -580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -700 0 1 {name=M15 l=3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -700 0 1 {name=M15 l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 -700 0 1 {name=l125 lab=leg_n}
 C {lab_pin.sym} 1800 -700 0 0 {name=l126 lab=vdda}
 T {copy of the inn leg, 1:1 with M12} 1810 -785 0 0 0.15 0.15 {}
@@ -228,12 +230,12 @@ C {lab_wire.sym} 2170 -70 0 0 {name=l16 lab=sink_mirror}
 N 1800 30 1800 120 {lab=vssa}
 N 2060 30 2060 120 {lab=vssa}
 T {BOOSTER} 2180 -880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -700 0 0 {name=M28 l=3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -700 0 0 {name=M28 l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 -700 0 0 {name=l131 lab=leg_p}
 C {lab_pin.sym} 2220 -700 0 1 {name=l132 lab=vdda}
 T {booster load, half from each leg
 so it holds over Vd} 2230 -785 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=M29 l=3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=M29 l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -700 0 0 {name=l133 lab=leg_n}
 C {lab_pin.sym} 2420 -700 0 1 {name=l134 lab=vdda}
 T {booster load, half from each leg

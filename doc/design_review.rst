@@ -95,9 +95,9 @@ covers it. Benches are named as in ``signoff/corlex.toml``.
    * - R15
      - A 5% large-signal Gm error over +/-140 mV costs about 10 codes of span.
      - Minor
-     - The WLR target was incremental Gm within 2%. The bump pair is now split four to one, so
-       that Gm leans against the log diode's expansion at 2 uA, and the span and the linearity
-       are held at system level.
+     - The WLR target was incremental Gm within 2%. The bump pair is now unequal, so that Gm
+       leans against the log diode's expansion at 2 uA, and the span and the linearity are held
+       at system level.
      - ``wlr`` (gm_flat_pct, open) at every corner; ``converter`` row ``span``; ``model`` rows
        ``model_inl`` and ``model_dnl``.
    * - R16
@@ -269,3 +269,8 @@ checked on the first circuit where a run could show it.
      - Serious
      - The precharge buffer was resized at the cause of its offset (precharge mismatch note).
      - ``kick`` row ``input_kick_mismatch`` (ten samples).
+   * - T15
+     - Model INL 3.26 LSB at fast, hot and 1.08 V and 3.03 LSB at slow, cold and 1.32 V.
+     - Serious
+     - Wider, shorter WLR loads; the bump's ``inp`` device on top.
+     - ``model_inl_fast_hot_low``, ``model_inl_slow_cold_high``; ``make crossings``.

@@ -54,9 +54,10 @@ box values 0 0 0 0
 # and are merged in parallel by LVS. Dummies (DUM) have every terminal on
 # their row's supply, so LVS drops them.
 
-# PMOS loads and their mirror copies, 32 fingers of 10/3 in two rows, each
-# row A B C D D C B A B A D C C D A B or its mirror, so the four devices
-# share one centroid in x and in y.
+# PMOS loads and their mirror copies, 48 fingers of 10/2 in two rows. Each
+# row is three palindromes, A B C D D C B A, B A D C C D A B and the first
+# again, over the other row's B A D C C D A B, A B C D D C B A and B A D C
+# C D A B, so the four devices share one centroid in x and in y.
 set finger(A) {XM11 leg_p vdda leg_p}
 set finger(B) {XM12 leg_n vdda leg_n}
 set finger(C) {XM13 src_mirror vdda leg_p}
@@ -80,32 +81,33 @@ proc finger_row {type w l pattern dummy} {
 
 array set count {XM11 0 XM12 0 XM13 0 XM15 0}
 set rows {}
-lappend rows [list loads_upper pmos [finger_row pmos 10 3 ABCDDCBABADCCDAB vdda] \
+lappend rows [list loads_upper pmos [finger_row pmos 10 2 ABCDDCBABADCCDABABCDDCBA vdda] \
     {leg_p leg_n vdda} {vdda leg_p leg_n src_mirror turn_mirror}]
-lappend rows [list loads_lower pmos [finger_row pmos 10 3 BADCCDABABCDDCBA vdda] \
+lappend rows [list loads_lower pmos [finger_row pmos 10 2 BADCCDABABCDDCBABADCCDAB vdda] \
     {leg_p leg_n vdda} {vdda leg_p leg_n src_mirror turn_mirror}]
 
 # Cascodes and boost mirrors
 lappend rows [list cascodes pmos {
     {DUM  pmos 4 3 vdda vdda vdda}
     {XM14 pmos 4 3 out src_mirror vrst}
-    {XM28 pmos 8 3 boost vdda leg_p}
-    {XM29 pmos 8 3 boost vdda leg_n}
+    {XM28 pmos 12 2 boost vdda leg_p}
+    {XM29 pmos 12 2 boost vdda leg_n}
     {XM16 pmos 4 3 turn turn_mirror vrst}
     {DUM  pmos 4 3 vdda vdda vdda}
 } {vrst shield leg_p leg_n vdda} {vdda boost out src_mirror turn turn_mirror}]
 
 # Input pair (A, B), bump pair (C, D) and dummies (E), 16 fingers of 10/2 in
 # one row, A B E C C D B A B A E C C E A B. The input pair and the bump's inp
-# device share the row's centroid. The bump is four fingers on inp against
-# one on inn, and that single finger sits next to the centre.
+# device share the row's centroid. The bump is four fingers on inp, on top
+# with their drains on vdda, over one 12 um finger on inn next to the
+# centre.
 # inp and inn swap gate tracks at the middle of the row, so each has the
 # near track over one half and the far one over the other, and both have
 # the same stubs. Every input track lies between two vssa tracks.
 set finger(A) {XM4 leg_p src_p inp}
 set finger(B) {XM5 leg_n src_n inn}
-set finger(C) {XM8 bump_mid bump_src inp}
-set finger(D) {XM9 vdda bump_mid inn}
+set finger(C) {XM8 vdda bump_mid inp}
+set finger(D) {XM9 bump_mid bump_src inn}
 set finger(E) {DUM vssa vssa vssa}
 array set count {XM4 0 XM5 0 XM8 0 XM9 0}
 set devices {}
@@ -113,6 +115,9 @@ set index 0
 foreach device [finger_row nmos 10 2 ABECCDBABAECCEAB vssa] {
     set side [expr {$index <= 8 ? "left" : "right"}]
     set gate [lindex $device 6]
+    if {[lindex $device 0] eq "XM9_1"} {
+        set device [lreplace $device 2 2 12]
+    }
     if {$gate in {inp inn}} {
         set device [lreplace $device 6 6 $gate#$side]
     }

@@ -1,6 +1,6 @@
 # Drawn WLR
 
-The WLR with C_AZ is drawn by `layout/wlr.tcl`, a Magic script on the kit's own `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh` and `cap_cmim` generators, and `make layout` writes `build/layout/wlr.gds`. Magic leaves the rhigh's EXTBlock and nSD out of the GDS, so `layout/rhigh_marks.py` adds them afterwards (0.18 um around the resistor poly, as the kit's own output rules draw them). The cell is 112.8 x 238.2 um (26,863 um2).
+The WLR with C_AZ is drawn by `layout/wlr.tcl`, a Magic script on the kit's own `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh` and `cap_cmim` generators, and `make layout` writes `build/layout/wlr.gds`. Magic leaves the rhigh's EXTBlock and nSD out of the GDS, so `layout/rhigh_marks.py` adds them afterwards (0.18 um around the resistor poly, as the kit's own output rules draw them). The cell is 236.9 x 269.0 um (63,712 um2).
 
 ![Drawn WLR](../layout/wlr.png)
 
@@ -10,8 +10,9 @@ Every schematic finger is one generated single-finger device of the schematic's 
 
 | group | drawn as |
 |---|---|
-| input pair XM4, XM5 and bump pair XM8, XM9 | 4 fingers each of 10/2 um |
-| PMOS loads XM11, XM12 and mirror copies XM13, XM15 | 8 fingers each of 10/3 um |
+| input pair XM4, XM5 and the bump's `inp` device XM8 | 4 fingers each of 10/2 um |
+| the bump's `inn` device XM9 | one 12/2 um finger |
+| PMOS loads XM11, XM12 and mirror copies XM13, XM15 | 12 fingers each of 10/2 um |
 | degeneration diodes XM6, XM7, XM25, XM26, XM10, XM27 | one 12/16 um device each |
 | all other MOS | one device each, schematic size |
 
@@ -21,17 +22,17 @@ Rows stand one above the other, gates vertical, with the gate contact at the top
 
 | row | order, left to right | well |
 |---|---|---|
-| loads, upper | dummy, A B C D D C B A B A D C C D A B, dummy | n-well |
-| loads, lower | dummy, B A D C C D A B A B C D D C B A, dummy | n-well |
+| loads, upper | dummy, A B C D D C B A B A D C C D A B A B C D D C B A, dummy | n-well |
+| loads, lower | dummy, B A D C C D A B A B C D D C B A B A D C C D A B, dummy | n-well |
 | cascodes | dummy, XM14, XM28, XM29, XM16, dummy | n-well |
-| inputs | dummy, A B C D D C B A B A D C C D A B, dummy | substrate |
+| inputs | dummy, A B E C C D B A B A E C C E A B, dummy | substrate |
 | diodes, upper | dummy, XM6, XM10, XM7, dummy | substrate |
 | diodes, lower | dummy, XM26, XM27, XM25, dummy | substrate |
 | mirrors | XM3, XM22, XM1, XM2, XM23, XM24 | substrate |
 | output | XM17, XM18, XM19, XM30, XM32, XM21, XM20, XM31, then C_AZ | substrate |
 | R1 | forty segments | substrate |
 
-In the load rows A to D are XM11, XM12, XM13 and XM15, and in the input row XM4, XM5, XM8 and XM9. Each of these rows has every device's centroid at the middle of the row, and the two load rows carry four fingers of each device, so the loads also share one centroid in y. The three stacks of degeneration diodes take opposite corners (XM6 with XM25, XM7 with XM26) or the middle column (XM10 with XM27) of the two diode rows, so their centroids coincide. The matched rows and the cascode row have a dummy at each end, the size of the matched fingers where there are any, with every terminal on the row's supply, and LVS drops them. The null pair XM21 (`vrst`) and XM20 (`naz`) stand side by side at the end of the output row nearest C_AZ.
+In the load rows A to D are XM11, XM12, XM13 and XM15, and in the input row XM4, XM5, XM8 and XM9, with E a dummy. Each of these rows has every device's centroid at the middle of the row, but for the bump's single `inn` finger next to it, and the two load rows carry six fingers of each device, so the loads also share one centroid in y. The three stacks of degeneration diodes take opposite corners (XM6 with XM25, XM7 with XM26) or the middle column (XM10 with XM27) of the two diode rows, so their centroids coincide. The matched rows and the cascode row have a dummy at each end, the size of the matched fingers where there are any, with every terminal on the row's supply, and LVS drops them. The null pair XM21 (`vrst`) and XM20 (`naz`) stand side by side at the end of the output row nearest C_AZ.
 
 Every row sits inside its own tap ring, p+ on `vssa` in the substrate and n+ on `vdda` in the one n-well over the three PMOS rows.
 

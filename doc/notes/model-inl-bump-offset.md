@@ -28,3 +28,5 @@ The 7 : 1 split went into the drawn WLR first, and the whole sign-off run then m
 We kept 4 : 1, with three dummy fingers in the row. The split raised the model's span by 2 % at every corner (192, 204, 205 and 215 codes at slow_cold, tt, slow_hot and fast_hot), which left fast_hot on the 215-code limit. The slope reference MP4 in the bias cell was widened from 2.125 to 2.2 um to take that out.
 
 The WLR's flatness row measures Gm against its value at vd = 0, so the tilt raises that figure on purpose. That row stays open with its figure. The INL stretch goal of 1.5 LSB is still missed.
+
+The bump's `inp` device has since moved to the top of the pair, over one 12 um finger on `inn`, which keeps its gate current out of `vin` (note on the model INL at the crossings).

@@ -73,3 +73,17 @@ Following the bound above, a scratch copy of the netlists took `ibias_pre` to tw
 | fast_hot | -0.50 to 0.11 | -0.21 | 1.92 to 2.57 |
 
 Two of twenty samples still lie just outside 0.5 LSB (0.505 at tt, -0.502 at fast_hot), and the wider pair's gate draws 1.9 to 2.6 pA from `vin` at fast_hot, which would break the `precharge_leakage` row (at most 2 pA). The change was therefore not kept. The spread falls as expected (sigma 0.18 LSB against about 0.29), so what remains is the systematic part that the other cells leave (+0.2 LSB at the slow corners, -0.24 at fast_hot), which the next attempt must take out at its source (the `sel_ref` PMOS leakage into `inp`, and the WLR's inner nodes still settling when the window opens).
+
+## Third attempt: the gate current of the WLR's bump
+The 40 pA that left `vin` into the WLR at fast_hot came from the bump pair. Its `inp` device sat at the bottom of the series pair, so at 2 nA, with its gate high and the `inn` device above it setting the current, it ran in triode under a large gate voltage. With the `inp` device moved to the top of the pair, where it is a weakly inverted follower at 2 nA, it draws 0.1 to 0.2 pA (note on the model INL at the crossings, which made that change for the INL). The buffer is as in the first attempt.
+
+`kick` bench with the row's ten samples (seeds 1 to 10), extracted core (`signoff sim signoff/corlex.toml kick`):
+
+| corner | kick (LSB) | nominal kick (LSB) | buffer input current, nominal (pA) |
+|---|---|---|---|
+| tt | -0.21 to 0.41 | 0.02 | 0.42 |
+| slow_cold | -0.19 to 0.48 | 0.07 | 0.23 |
+| slow_hot | -0.17 to 0.42 | 0.06 | 0.31 |
+| fast_hot | -0.32 to 0.23 | -0.09 | 1.59 |
+
+Every one of the 40 samples now holds within 0.5 LSB, and the `input_kick_mismatch` row is met, with 0.016 LSB to spare at slow_cold. The buffer's input current at fast_hot rose from 1.2 to 1.6 pA, still under the 2 pA row; we have not traced why the WLR's change moves it.

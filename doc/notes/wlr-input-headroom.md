@@ -21,7 +21,7 @@ A diode probe at slow_cold showed that an sg13_lv NMOS at 30 nA needs 36 mV less
 
 - Input devices 40/2 um (W/L 20, was 5).
 - Bump pair equal to the input devices, the width then set by the sweep in the linearity note.
-- The PMOS leg loads and their mirrors went from 10/3 to 80/3 um. With the lower stack, at fast_hot and 2 nA (`inp` 0.12 V below VDDA) the input device's drain sat only 48 mV (1.5 phiT) above its source, and the 2 nA end lost 14% of its Gm. The wider loads raise the leg node by about 50 mV.
+- The PMOS leg loads and their mirrors went from 10/3 to 80/3 um. With the lower stack, at fast_hot and 2 nA (`inp` 0.12 V below VDDA) the input device's drain sat only 48 mV (1.5 phiT) above its source, and the 2 nA end lost 14% of its Gm. The wider loads raise the leg node by about 50 mV. They are now 120/2 um, which leaves 80 mV (2.6 phiT) there at 1.08 V (note on the model INL at the crossings).
 
 ## Degeneration diodes and the spread of K
 

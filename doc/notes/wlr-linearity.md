@@ -42,4 +42,6 @@ At fast_hot the 2 nA end (Vd = -144 mV, `inp` 0.12 V below VDDA) fell to 0.82 of
 | fast_hot | 7.3 | +100 mV, hump |
 | fast_hot at 1.08 V | 13.7 | -140 mV, top of the input range |
 
+These figures are from the symmetric bump pair. The bump is now unequal, so that Gm leans against the log diode at 2 uA (model INL note), and the `wlr` bench gives 9.5, 21.6, 4.5 and 6.5 % at tt, slow_cold, slow_hot and fast_hot (extracted core, `signoff sim signoff/corlex.toml wlr`).
+
 At slow_cold the worst point lies beyond the corner's own full scale of +113 mV at 0 C, and it comes from the stack's headroom that the degeneration diodes trade against the spread of K (see the input headroom note). An ideal bump-linearized pair holds 2% only to about 0.3 V_L, so over +/-140 mV the target needs a V_L near 470 mV, which a third degeneration diode would give only at the cost of the headroom that slow_cold no longer has, or a correction of another kind (a second, wider bump pair or a multi-tanh input).
