@@ -61,18 +61,26 @@ logpair-sweep:
 	  slow_hot:85:out/spec/logpair_sweep/slow_hot/run.log fast_hot:85:out/spec/logpair_sweep/fast_hot/run.log
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
+# The model runs at all twelve crossings of process, temperature and supply.
+MODEL_CROSSINGS := typical_cold_low,typical_cold_high,typical_hot_low,typical_hot_high,slow_cold_low,slow_cold_high,slow_hot_low,slow_hot_high,fast_cold_low,fast_cold_high,fast_hot_low,fast_hot_high
+
 crossings: all
 	signoff sim sweeps/crossings.toml logpair wlr integrator integrator_amp comparator offset_loop startup kick null_settle \
 	  --corner fast_hot_low,slow_hot_high,slow_cold_bcs,fast_hot_wcs --out build/crossings > build/crossings.log
-	cat build/crossings.log
+	signoff sim sweeps/crossings.toml model --corner $(MODEL_CROSSINGS) -j 6 \
+	  --out build/crossings_model > build/crossings_model.log
+	cat build/crossings.log build/crossings_model.log
 
 # TRANSFER AT SEVEN INPUTS
-# Also at the crossing of fast and hot with both supplies at 1.08 V.
+# Also at the crossings of fast and hot with both supplies at 1.08 V and slow and cold with both at
+# 1.32 V.
 transfer: all
 	signoff sim sweeps/transfer.toml transfer --corner tt,slow_cold,fast_hot -j 3 --out build/transfer > build/transfer.log
 	signoff sim sweeps/transfer.toml transfer --corner fast_hot --at vdd=1.08 --at vddd=1.08 \
 	  --out build/transfer_low > build/transfer_low.log
-	cat build/transfer.log build/transfer_low.log
+	signoff sim sweeps/transfer.toml transfer --corner slow_cold --at vdd=1.32 --at vddd=1.32 \
+	  --out build/transfer_high > build/transfer_high.log
+	cat build/transfer.log build/transfer_low.log build/transfer_high.log
 
 # BLOCK PARAMETERS AT TT FOR THE SEQUENCER BENCH
 # The model bench writes them; the copy in tests/cases is regenerated only by this target.

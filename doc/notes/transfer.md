@@ -1,41 +1,21 @@
 # Transfer at seven inputs
 
-`make transfer` runs the whole converter (extracted core, every other block from its schematic, the sequencer in d_cosim) at seven log-spaced inputs in rising order, each change landing as `window` falls, after four settling conversions at 2 nA. The end-point INL is taken against the straight line through the codes at 2 nA and 2 uA, which is linear in ln(Iin).
+`make transfer` runs the whole converter (extracted core, every other block from its schematic, the sequencer in d_cosim) at seven log-spaced inputs in rising order, each change landing as `window` falls, after four settling conversions at 2 nA. It runs at tt, slow_cold and fast_hot, and at the two crossings that bound the INL, fast and hot with both supplies at 1.08 V and slow and cold with both at 1.32 V. The end-point INL is taken against the straight line through the codes at 2 nA and 2 uA, which is linear in ln(Iin). The table is from that run on the cells of this tree.
 
-| input | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| 2 nA | 32 | 37 | 28 |
-| 6.3 nA | 65 | 68 | 60 |
-| 20 nA | 97 | 98 | 94 |
-| 63 nA | 128 | 128 | 128 |
-| 200 nA | 161 | 159 | 163 |
-| 632 nA | 195 | 191 | 200 |
-| 2 uA | 232 | 225 | 239 |
-| span | 200 | 188 | 211 |
-| end-point INL (LSB) | 4.3 | 3.3 | 5.7 |
+| input | tt | slow_cold | fast_hot | fast_hot, 1.08 V | slow_cold, 1.32 V |
+|---|---|---|---|---|---|
+| 2 nA | 26 | 30 | 25 | 25 | 27 |
+| 6.3 nA | 60 | 62 | 58 | 58 | 60 |
+| 20 nA | 94 | 96 | 93 | 93 | 95 |
+| 63 nA | 128 | 128 | 128 | 128 | 128 |
+| 200 nA | 161 | 159 | 162 | 162 | 161 |
+| 632 nA | 194 | 190 | 196 | 196 | 193 |
+| 2 uA | 229 | 222 | 232 | 233 | 229 |
+| span | 203 | 192 | 207 | 208 | 202 |
+| end-point INL (LSB) | 1.2 | 2.0 | 1.5 | 2.3 | 2.3 |
 
-These codes are from the thick-oxide slope line and the comparator with a stored third stage. Before those changes the same run gave 4.7, 3.5 and 5.5 LSB, with spans of 205, 191 and 233.
+The end-point INL of the seven codes is within the 3 LSB of the specification's INL row in every column, and so is the model's INL over its 1024-point ramp at the same conditions (crossings note). Seven whole codes resolve the INL only to about 0.5 LSB, so the model's figure is the finer one.
 
-The first cut gave 6.5 LSB at tt. The precharge took out the low-end bend (the 2 nA code fell from 33 to 30 with the input kick gone). What remains is a bow: the steps grow from about 32 codes per half decade at the low end to 37 at the top. The `logpair` bench puts most of it in the input diode, whose moderate inversion at 2 uA (inversion coefficient 0.27 at tt) raises its Vsg 5.7 codes above the log line there, against 0.2 codes at 2 nA. The target of 1.5 LSB at tt is not met.
+What remains is a bow that changes sign with the conditions. At 2 uA the input diode leaves weak inversion (inversion coefficient 0.27 at tt on the `logpair` bench), which raises its Vsg about 5.7 codes above the log line there, and the WLR's bump pair, tilted towards positive vd, takes most of that out. On slow, cold transistors at 1.08 V the WLR's stack also runs short of headroom near 2 uA, so the top end there bends the other way (slow_cold column).
 
-## The log diode's share
-
-An operating-point sweep of one log diode alone (two 40/0.5 um segments, seven log-spaced currents) puts its own end-point error at 3.6 codes at tt, 4.2 at slow_cold and 2.5 at fast_hot, at 200 nA in each case, so the diode makes most of the 4.3 LSB. A wider diode would lower its inversion coefficient at 2 uA, but the width is held by the low end. The kit's model raises the threshold of a single wide finger, so one 80 um finger needs 46 mV more gate voltage than the 40 um one at 2 nA at tt. Two 40 um stacks in parallel would take the diode's share to 1.7 codes at tt, but would leave only about 3 phiT (94 mV) across the diode at 2 nA at fast_hot, where the log pair's row asks for at least 3. The diode is therefore kept, and the rest of the bow (about 1 code at tt) comes from the WLR's Gm, whose larger hump lies on the side where `inp` falls (WLR linearity note). An even-order term in the WLR against the top-end expansion, as the plan's risks allow, is the next thing to try.
-
-## On the tree with the matched scale mirrors
-
-`make transfer` on commit 47698a0, the same cells as the clean-clone sign-off run, now also at fast and hot with both supplies at 1.08 V:
-
-| input | tt | slow_cold | fast_hot | fast_hot, 1.08 V |
-|---|---|---|---|---|
-| 2 nA | 28 | 31 | 26 | 28 |
-| 6.3 nA | 61 | 64 | 58 | 59 |
-| 20 nA | 95 | 96 | 93 | 93 |
-| 63 nA | 128 | 128 | 128 | 128 |
-| 200 nA | 161 | 159 | 162 | 162 |
-| 632 nA | 195 | 191 | 197 | 197 |
-| 2 uA | 231 | 223 | 233 | 234 |
-| span | 203 | 192 | 207 | 206 |
-| end-point INL (LSB) | 2.3 | 1.0 | 2.5 | 3.7 |
-
-The end-point INL fell from 4.3, 3.3 and 5.7 LSB, mostly because the WLR's tail now holds its ratio to I_B at the top of the range. At fast and hot with 1.08 V the 2 nA end sits only 0.12 V below VDDA at the WLR input, and the INL there is 3.7 LSB, against the model's row of 3 LSB at the signed-off corners. `make datasheet-plots` puts these codes on the datasheet's transfer plot.
+`make datasheet-plots` puts the tt, slow_cold and fast_hot codes on the datasheet's transfer plot.
