@@ -120,10 +120,10 @@ T {BUMP} 1300 -880 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -560 0 0 {name=M9 l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -560 0 0 {name=l114 lab=inn}
 C {lab_pin.sym} 1400 -560 0 1 {name=l115 lab=vssa}
-T {bump, one 12 um finger on inn: with
-M8's body effect it centres the bump
-near +36 mV of vd, so Gm leans
-against the log diode at 2 uA} 1470 -640 0 0 0.15 0.15 {}
+T {bump, one 12 um finger on inn:
+centres the bump near +36 mV of vd
+at tt, so Gm leans against the log
+diode at 2 uA} 1470 -640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -700 0 0 {name=M8 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -700 0 0 {name=l116 lab=inp}
 C {lab_pin.sym} 1400 -700 0 1 {name=l117 lab=vssa}

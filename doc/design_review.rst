@@ -267,7 +267,8 @@ checked on the first circuit where a run could show it.
      - The input kick held only with nominal devices: the precharge buffer's 1/1 um input pair
        left its offset on ``inp``.
      - Serious
-     - The precharge buffer was resized at the cause of its offset (precharge mismatch note).
+     - The precharge buffer was resized at the cause of its offset, and the WLR bump's ``inp``
+       device, now on top, draws no gate current from ``vin`` (precharge mismatch note).
      - ``kick`` row ``input_kick_mismatch`` (ten samples).
    * - T15
      - Model INL 3.26 LSB at fast, hot and 1.08 V and 3.03 LSB at slow, cold and 1.32 V.

@@ -28,36 +28,37 @@ Once the offset is held, a small buffer of `vin` precharges `inp` for 1.6 us, so
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| code at 2 nA / 63 nA / 2 uA | 28 / 128 / 231 | 31 / 128 / 223 | 28 / 128 / 229 | 26 / 128 / 233 | monotonic | `converter` |
+| code at 2 nA / 63 nA / 2 uA | 26 / 128 / 229 | 30 / 128 / 222 | 27 / 128 / 228 | 25 / 128 / 232 | monotonic | `converter` |
 | span (codes) | 203 | 192 | 201 | 207 | 185 to 215 | `converter` |
-| span predicted, 10 mismatch samples (codes) | 201.0 to 205.0 | 191.4 to 195.2 | 200.3 to 203.6 | 205.1 to 208.4 | 185 to 215 | `scale` |
+| span predicted, 10 mismatch samples (codes) | 202.0 to 208.5 | 192.4 to 198.9 | 201.3 to 206.4 | 206.1 to 211.7 | 185 to 215 | `scale` |
 | code at 63 nA | 128 | 128 | 128 | 128 | 125 to 131 | `converter` |
 | `vin` error after a step from 2 uA to 2 nA (LSB) | -0.10 | -0.05 | -0.27 | -0.24 | within 0.5 | `converter` |
-| input current error before the window (%) | 0.004 | 0.003 | 0.001 | 0.016 | at most 1 | `converter` |
-| `vout` headroom at 2 uA (mV) | 485 | 417 | 336 | 439 | at least 150 | `converter` |
+| input current error before the window (%) | 0.004 | 0.003 | 0.003 | 0.011 | at most 1 | `converter` |
+| `vout` headroom at 2 uA (mV) | 489 | 419 | 339 | 445 | at least 150 | `converter` |
 | model DNL, 1024-point ramp (LSB) | 0.20 | 0.14 | 0.21 | 0.22 | at most 0.5 | `model` |
-| model INL, 1024-point ramp (LSB) | 2.44 | 0.97 | 1.99 | 2.30 | at most 3 | `model` |
+| model INL, 1024-point ramp (LSB) | 1.75 | 2.19 | 1.43 | 1.69 | at most 3 | `model` |
+| model INL with the other supply, slow_cold at 1.32 V and fast_hot at 1.08 V (LSB) | | 2.04 | | 2.03 | at most 3 | `model` |
 | model span against the converter's at tt (codes) | 204 against 203 | | | | within 3 | `model`, `converter` |
-| residual at Iin = Iref, 10 seeds (LSB) | | -0.68 to 0.84 | -0.53 to 0.65 | | within 3 | `residual` |
+| residual at Iin = Iref, 10 seeds (LSB) | | -0.76 to 1.24 | -0.60 to 0.97 | | within 3 | `residual` |
 | residual, nominal devices (LSB) | | -0.01 | 0.01 | | within 0.5 | `residual` |
-| input kick at 2 nA (LSB) | 0.14 | 0.24 | 0.24 | -0.21 | within 0.5 | `kick` |
-| input kick, 10 mismatch samples (LSB) | -0.21 to 0.72 | -0.12 to 0.84 | -0.08 to 0.79 | -0.54 to 0.33 | within 0.5 (open) | `kick` |
-| offset-loop phase margin (deg) | 82.0 | 83.7 | 82.4 | 79.6 | at least 55 | `offset_loop` |
+| input kick at 2 nA (LSB) | 0.02 | 0.07 | 0.06 | -0.09 | within 0.5 | `kick` |
+| input kick, 10 mismatch samples (LSB) | -0.21 to 0.41 | -0.19 to 0.48 | -0.17 to 0.42 | -0.32 to 0.23 | within 0.5 | `kick` |
+| offset-loop phase margin (deg) | 81.5 | 83.2 | 81.9 | 79.4 | at least 55 | `offset_loop` |
 | integrator phase margin (deg) | 88.2 | 95.9 | 89.6 | 78.4 | at least 55 | `integrator_amp` |
-| slope gate loop phase margin (deg) | 64.7 | 68.5 | 69.3 | 60.5 | at least 55 | `slope_loop` |
+| slope gate loop phase margin (deg) | 64.8 | 68.5 | 69.3 | 60.6 | at least 55 | `slope_loop` |
 | `vdump` follower phase margin (deg) | 90.5 | 90.6 | 90.8 | 90.5 | at least 55 | `vdump_loop` |
-| WLR cascode phase margin (deg) | 78.1 | 77.7 | 79.0 | 79.3 | at least 55 | `cascode_loop` |
-| precharge buffer phase margin, `pre` open / closed (deg) | 97.5 / 84.8 | 105.7 / 94.5 | 94.9 / 83.2 | 84.7 / 72.1 | at least 55 | `precharge_loop` |
-| comparator delay (ns) | 25.7 | 41.2 | 31.1 | 11.3 | at most 60 | `comparator` |
+| WLR cascode phase margin (deg) | 78.9 | 78.6 | 79.8 | 80.1 | at least 55 | `cascode_loop` |
+| precharge buffer phase margin, `pre` open / closed (deg) | 97.5 / 85.2 | 105.7 / 94.8 | 94.9 / 82.4 | 84.7 / 72.5 | at least 55 | `precharge_loop` |
+| comparator delay (ns) | 25.8 | 41.3 | 31.3 | 11.4 | at most 60 | `comparator` |
 | comparator trip error (LSB) | -0.13 | -0.21 | -0.16 | -0.06 | within 0.3 | `comparator` |
 | comparator trip error, 10 samples (LSB) | -0.15 to -0.10 | -0.24 to -0.17 | -0.17 to -0.12 | | within 0.3 | `comparator` |
 | I_D against I_P (%) | -0.022 | -0.025 | -0.028 | -0.019 | within 0.12 | `integrator` |
-| I_D against I_P, 10 samples, sigma (%) | 0.23 | | | | at most 0.4 | `integrator` |
-| I_D settled after power-up (us) | 226 | 307 | 267 | 164 | at most 424 | `startup` |
-| stored WLR offset after four auto-zeros (LSB) | under 0.0001 | 0.030 | 0.001 | under 0.0001 | at most 0.1 | `null_settle` |
+| I_D against I_P, 10 samples, sigma (%) | 0.24 | | | | at most 0.4 | `integrator` |
+| I_D settled after power-up (us) | 227 | 309 | 269 | 165 | at most 424 | `startup` |
+| stored WLR offset after four auto-zeros (LSB) | under 0.0001 | 0.025 | 0.001 | under 0.0001 | at most 0.1 | `null_settle` |
 | bias start-up from a 10 us ramp | starts | starts | starts | starts | starts | `startup` |
-| input noise, 27 C / 85 C (LSB rms) | 0.374 / 0.360 | | | | at most 0.4 | `noise` (estimate from .noise) |
-| `vrst` move over a conversion (uV) | 85.2 | | | | at most 120 | `power` |
+| input noise, 27 C / 85 C (LSB rms) | 0.377 / 0.364 | | | | at most 0.4 | `noise` (estimate from .noise) |
+| `vrst` move over a conversion (uV) | 84.4 | | | | at most 120 | `power` |
 | analog power (uW) | 11.2 | | | | at most 20 | `power` |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | | | | 0 | `sequencer` |
 | sequencer setup / hold slack, worse of slow and fast, 5 % derate (ns) | 4.57 / 0.13 | | | | at least 0 | `flow` |
@@ -72,18 +73,20 @@ The sequencer's testbench runs around the model, with the model's parameter file
 
 Four planted faults are caught: an integrator compensation slip (`integrator_phase_margin`), a sequencer auto-zero ordering slip (`sequencer_bench`), the WLR's bump device on `inn` wired to `inp` in the schematic and the layout script (`model_dnl`) and, in `signoff/core.toml`, a gate of the reference diode wired to the input diode in the log pair's layout script (LVS).
 
-The span holds at every corner, and over ten mismatch samples at every corner on the `scale` bench, which computes the span from operating points of the bias cell, the WLR at the log pair's levels with its offset nulled, and the slope chain. The scale's mismatch came from three small mirrors near weak inversion (the WLR's tail and turnaround mirrors and the bias outputs that set alpha), which now have the gate area that their inversion level needs. The WLR's tail mirror also carried 1.09 times I_B at fast_hot, and with its lower half at W/L 1/6 the spread between slow_cold and fast_hot fell from 12 % to 8 %, and the span now meets the stretch goal of 192 to 208 codes at every corner (scale matching note). The whole converter over eight samples at slow_cold and fast_hot, outside CI, is recorded there beside the prediction. The model's INL was 4.8 LSB at tt with a symmetric bump pair, most of it from the log diode's moderate inversion at 2 uA. The bump pair now has four fingers on `inp` against one on `inn`, which tilts the WLR's Gm against the diode and brings the INL to 2.4 LSB at worst (model INL note). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.3 to 21.8 % against 2 %), a row that stays out of reach with its three recorded attempts.
+The span holds at every corner, and over ten mismatch samples at every corner on the `scale` bench, which computes the span from operating points of the bias cell, the WLR at the log pair's levels with its offset nulled, and the slope chain. The scale's mismatch came from three small mirrors near weak inversion (the WLR's tail and turnaround mirrors and the bias outputs that set alpha), which now have the gate area that their inversion level needs. The WLR's tail mirror also carried 1.09 times I_B at fast_hot, and with its lower half at W/L 1/6 the spread between slow_cold and fast_hot fell from 12 % to 8 %, and the span now meets the stretch goal of 192 to 208 codes at every corner (scale matching note). The whole converter over eight samples at slow_cold and fast_hot, outside CI, is recorded there beside the prediction.
+
+The log diode's moderate inversion at 2 uA expands the top of the range. The WLR's bump pair is unequal, the four fingers of its `inp` device on top of one 12 um finger on `inn`, which tilts the WLR's Gm against the diode. Its leg loads are wide and short enough that the input device stays in saturation at 2 nA on fast, hot transistors at 1.08 V, where `vin` sits only 0.12 V below VDDA. The model's INL is at most 2.19 LSB at the four corners, and also at every crossing of 1.08 and 1.32 V with 0 and 85 C on typical, slow and fast transistors (`make crossings`, crossings note). The two crossings that the corners leave out and that bound it, fast and hot at 1.08 V and slow and cold at 1.32 V, are rows of the sign-off (model INL note, note on the model INL at the crossings). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.5 to 21.6 % against 2 %), a row that stays out of reach with its three recorded attempts.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The WLR, log-pair and I_P noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, I_D's from a .noise of the de-integration state weighted by the de-integration, the held null-loop term from a .noise of the closed null loop, and the integrating amplifier's and the comparator's own noise from .noise runs of their own (datasheet, Noise).
 
-The input kick over mismatch is open: 9 of its 40 samples over the four corners lie outside 0.5 LSB. The precharge buffer's offset was cut from 6.4 to 1.7 mV within the bounds of its gate leakage and drain headroom, and what is left is the systematic kick that the switches and the WLR leave, about 0.24 LSB (precharge kick note).
+The input kick holds within 0.5 LSB over ten mismatch samples at every corner. The precharge buffer's offset spread is 1.7 mV within the bounds of its gate leakage and drain headroom, and the WLR's bump, with its `inp` device on top, draws no gate current from `vin` at 2 nA (precharge kick note).
 
 The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by two Magic scripts on the kit's device generators, `layout/logpair.tcl` and `layout/wlr.tcl`, and `make layout` writes their GDS under `build/`. Every bench of `signoff/corlex.toml` simulates the extracted core; the other blocks are simulated from their schematics with estimated wire loads.
 
 | drawn cell | area | picture |
 |---|---|---|
 | `logpair` | 743 um2 | `doc/layout/logpair.png` |
-| `wlr` | 62,291 um2 | `doc/layout/wlr.png` |
+| `wlr` | 63,712 um2 | `doc/layout/wlr.png` |
 
 Every open row, with its figure and reason, is listed in `signoff/pending`.
 
@@ -104,8 +107,8 @@ Runs outside CI, whose results are recorded in `doc/notes/`:
 | `make span-prediction` | the span predicted from the `wlr` and `startup` benches at every corner | span scale over the corners |
 | `make scale-sources` | each device's one-sigma share of the span, alpha and K at slow_cold | scale over mismatch |
 | `make converter-mismatch` | the converter with eight mismatch samples at slow_cold and fast_hot, beside the `scale` prediction | scale over mismatch |
-| `make transfer` | the converter at seven log-spaced inputs at tt, slow_cold and fast_hot, and at fast and hot with 1.08 V, with the end-point INL | transfer at seven inputs |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | crossings |
+| `make transfer` | the converter at seven log-spaced inputs at tt, slow_cold and fast_hot, at fast and hot with 1.08 V and at slow and cold with 1.32 V, with the end-point INL | transfer at seven inputs |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the model at every crossing of process, supply and temperature | crossings |
 | `make logpair-sweep` | the log diode geometry sweep | log pair geometry |
 | `make layout-picture` | the pictures of the drawn core | |
 | `make flow` | the sequencer through the kit's OpenROAD flow, without the timing report | |

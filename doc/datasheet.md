@@ -27,7 +27,7 @@ I0 cancels between the diodes, phiT in the WLR (its Gm is I_B / (K phiT)), and t
 | block | contents |
 |---|---|
 | log pair | two sg13_lv PMOS diodes from VDDA, each two 40/0.5 um segments in series, drawn in common centroid |
-| WLR | NMOS input pair with diode degeneration and a bump pair (four fingers on `inp`, one on `inn`), cascoded output, null pair on C_AZ (1 pF) |
+| WLR | NMOS input pair with diode degeneration and an unequal bump pair (40 um on `inp` above 12 um on `inn`), cascoded output, null pair on C_AZ (1 pF) |
 | integrator | amplifier with C_INT (12 pF) in feedback, reset switch, thick-oxide I_P sink and I_D source steered between `vsum` and `vdump` |
 | comparator | auto-zeroed stages with offset storage on coupling capacitors, reads `vout - vsum` against the level it stores |
 | bias | constant-gm core with start-up, `vrst` and `vdump` buffers |
@@ -72,27 +72,28 @@ Minimum, typical and maximum are taken over the four corners of the specificatio
 |---|---|---|---|---|---|
 | resolution | | 8 | | bits | |
 | conversion rate | | 10 | | kS/s | |
-| code at 2 nA | 26 | 28 | 31 | | extracted, `converter` |
+| code at 2 nA | 25 | 26 | 30 | | extracted, `converter` |
 | code at 63 nA | 128 | 128 | 128 | | extracted, `converter` |
-| code at 2 uA | 223 | 231 | 233 | | extracted, `converter` |
+| code at 2 uA | 222 | 229 | 232 | | extracted, `converter` |
 | span, 2 nA to 2 uA | 192 | 203 | 207 | codes | extracted, `converter` |
-| span predicted, 10 mismatch samples at each corner | 191.4 | | 208.4 | codes | extracted, `scale` |
+| span predicted, 10 mismatch samples at each corner | 192.4 | | 211.7 | codes | extracted, `scale` |
 | step at tt, 60 dB over the span | | 0.30 | | dB/code | extracted, `converter` |
 | DNL, 1024-point ramp | 0.14 | 0.20 | 0.22 | LSB | model |
-| INL, 1024-point ramp | 0.97 | 2.44 | 2.44 | LSB | model |
-| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.68 | | 0.84 | LSB from 128 | extracted, `residual` |
-| input-referred noise, 27 C and 85 C at tt | | 0.374 / 0.360 | | LSB rms | extracted, `noise` (estimate) |
+| INL, 1024-point ramp | 1.43 | 1.75 | 2.19 | LSB | model |
+| INL, 1024-point ramp, fast and hot at 1.08 V and slow and cold at 1.32 V | | | 2.04 | LSB | model |
+| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.76 | | 1.24 | LSB from 128 | extracted, `residual` |
+| input-referred noise, 27 C and 85 C at tt | | 0.377 / 0.364 | | LSB rms | extracted, `noise` (estimate) |
 | `vin` error after a step from 2 uA to 2 nA | -0.27 | -0.10 | -0.05 | LSB | extracted, `converter` |
-| error of the diode current before each window, 2 nA to 2 uA | 0.001 | 0.004 | 0.016 | % | extracted, `converter` |
-| mean `vin` error at 2 nA from the precharge | -0.21 | 0.14 | 0.24 | LSB | extracted, `kick` |
-| the same, 10 mismatch samples at each corner (open, 9 of 40 outside 0.5) | -0.54 | | 0.84 | LSB | extracted, `kick` |
-| current drawn from `vin` by the precharge buffer | 0.04 | 0.12 | 0.64 | pA | extracted, `kick` |
+| error of the diode current before each window, 2 nA to 2 uA | 0.003 | 0.004 | 0.011 | % | extracted, `converter` |
+| mean `vin` error at 2 nA from the precharge | -0.09 | 0.02 | 0.07 | LSB | extracted, `kick` |
+| the same, 10 mismatch samples at each corner | -0.32 | | 0.48 | LSB | extracted, `kick` |
+| current drawn from `vin` by the precharge buffer | 0.23 | 0.42 | 1.59 | pA | extracted, `kick` |
 | analog supply power at tt, 10 kS/s | | 11.2 | | uW | extracted, `power` |
 | logic power at tt, 5 MHz | | 18.4 | | uW | flow, `flow` |
 | first valid code after reset | | 5 | | conversions | sequencer |
-| I_D settled after a 10 us supply ramp | 164 | 226 | 307 | us | extracted, `startup` |
+| I_D settled after a 10 us supply ramp | 165 | 227 | 309 | us | extracted, `startup` |
 
-The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error.
+The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error. At every crossing of 1.08 and 1.32 V with 0 and 85 C on typical, slow and fast transistors, each with its own passives, the model's INL is 1.31 to 2.19 LSB (`make crossings`, crossings note).
 
 The model and the transistors agree on the span at tt within one code (204 and 203 codes).
 
@@ -139,11 +140,11 @@ ngspice has no periodic noise analysis, so the noise is an estimate. The `noise`
 
 | term at tt (LSB rms) | 27 C | 85 C |
 |---|---|---|
-| integration and de-integration, at 2 uA | 0.264 | 0.235 |
-| held null-loop noise | 0.216 | 0.220 |
+| integration and de-integration, at 2 uA | 0.265 | 0.236 |
+| held null-loop noise | 0.221 | 0.225 |
 | integrating amplifier | 0.002 | 0.002 |
-| comparator | 0.153 | 0.160 |
-| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.374 | 0.360 |
+| comparator | 0.154 | 0.161 |
+| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.377 | 0.364 |
 
 The largest part is I_D's noise over the long de-integration at 2 uA, most of it the bias cell's own noise, which the mirror row of 16 um devices keeps within the specification's 0.4 LSB (noise de-integration note). These figures are from the whole sign-off run on a clean clone (`noise` bench).
 
@@ -158,7 +159,7 @@ The log pair and the WLR with C_AZ are drawn in common centroid. The other block
 | cell | area | picture |
 |---|---|---|
 | log pair | 743 um2 | ![log pair](layout/logpair.png) |
-| WLR with C_AZ | 62,291 um2 | ![WLR](layout/wlr.png) |
+| WLR with C_AZ | 63,712 um2 | ![WLR](layout/wlr.png) |
 
 ## Plots
 
