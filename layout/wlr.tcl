@@ -63,17 +63,21 @@ set finger(B) {XM12 leg_n vdda leg_n}
 set finger(C) {XM13 src_mirror vdda leg_p}
 set finger(D) {XM15 turn_mirror vdda leg_n}
 
+# A finger is: name left right gate, and its width where it is not the row's
 proc finger_row {type w l pattern dummy} {
     global finger count
     set devices [list [list DUM $type $w $l $dummy $dummy $dummy]]
     foreach letter [split $pattern ""] {
-        lassign $finger($letter) name left right gate
+        lassign $finger($letter) name left right gate width
+        if {$width eq ""} {
+            set width $w
+        }
         if {$name eq "DUM"} {
-            lappend devices [list DUM $type $w $l $left $right $gate]
+            lappend devices [list DUM $type $width $l $left $right $gate]
             continue
         }
         incr count($name)
-        lappend devices [list ${name}_$count($name) $type $w $l $left $right $gate]
+        lappend devices [list ${name}_$count($name) $type $width $l $left $right $gate]
     }
     lappend devices [list DUM $type $w $l $dummy $dummy $dummy]
     return $devices
@@ -107,7 +111,7 @@ lappend rows [list cascodes pmos {
 set finger(A) {XM4 leg_p src_p inp}
 set finger(B) {XM5 leg_n src_n inn}
 set finger(C) {XM8 vdda bump_mid inp}
-set finger(D) {XM9 bump_mid bump_src inn}
+set finger(D) {XM9 bump_mid bump_src inn 12}
 set finger(E) {DUM vssa vssa vssa}
 array set count {XM4 0 XM5 0 XM8 0 XM9 0}
 set devices {}
@@ -115,9 +119,6 @@ set index 0
 foreach device [finger_row nmos 10 2 ABECCDBABAECCEAB vssa] {
     set side [expr {$index <= 8 ? "left" : "right"}]
     set gate [lindex $device 6]
-    if {[lindex $device 0] eq "XM9_1"} {
-        set device [lreplace $device 2 2 12]
-    }
     if {$gate in {inp inn}} {
         set device [lreplace $device 6 6 $gate#$side]
     }
