@@ -22,6 +22,9 @@ iin src_in 0 63n
 rin src_in vcal 1g
 cin src_in 0 0.5p
 vmeter_in vin src_in 0
+* The transfer curve's input: 63 nA * 10^((step - 25) / 10) while vcurve holds step, none below 0.
+bcurve src_in 0 i = v(curve_step) < 0 ? 0 : 63n * pow(10, (v(curve_step) - 25) / 10)
+vcurve curve_step 0 dc -1
 iref vref 0 63n
 rref vref vcal 1g
 cref vref 0 0.5p
@@ -88,21 +91,26 @@ set iref_set = $&value
 alter iref dc = $iref_set
 
 * TRANSFER CURVE FOR THE MODEL
-* 51 source settings, 10^0.1 apart about 63 nA, with inp on vin. Each line gives the diode's own
-* current, vd and the output current. Every op makes a new plot, so the loop counts in a shell
-* variable.
-set step = 0
-while $step < 51
-  let value = 63n * 10^(($step - 25) / 10)
-  alter iin dc = $&value
-  op
-  let current = i(vmeter_in)
-  let vd_level = v(vref) - v(vin)
-  let iout_level = -i(vout)
-  echo "wlr_curve $&current $&vd_level $&iout_level"
-  let value = $step + 1
-  set step = $&value
+* 51 source settings, 10^0.1 apart about 63 nA, with inp on vin, as one DC sweep: each point
+* starts from the one before, so the curve stays on the running state of the bias cell. A fresh
+* operating point can land on its unstable low-current state, which a transient leaves within
+* 30 us. Each line gives the diode's own current, vd, the output current and the tail current.
+alter iin dc = 0
+dc vcurve 0 50 1
+let curve_i = i(vmeter_in)
+let curve_vd = v(vref) - v(vin)
+let curve_iout = -i(vout)
+let curve_ib = i(vmeter_ib)
+let k = 0
+while k < 51
+  let current = curve_i[k]
+  let vd_level = curve_vd[k]
+  let iout_level = curve_iout[k]
+  let ib_level = curve_ib[k]
+  echo "wlr_curve $&current $&vd_level $&iout_level $&ib_level"
+  let k = k + 1
 end
+alter vcurve dc = -1
 
 * ONE INPUT LEVEL AT A TIME
 * Each pass sets the diode current, then reads the output current and the incremental Gm at vd = 0.

@@ -59,7 +59,7 @@ def test_wlr_gm_of_a_quadratic_is_its_slope_at_each_midpoint():
     vd = np.linspace(-0.15, 0.15, 31)
     gm0, bow = 0.4e-6, 0.5e-6
     iout = 1e-9 + gm0 * vd + bow * vd ** 2
-    table = mp.wlr_table(curve_text("wlr_curve", np.column_stack([np.full(31, 1e-8), vd, iout])))
+    table = mp.wlr_table(curve_text("wlr_curve", np.column_stack([np.full(31, 1e-8), vd, iout, np.full(31, 1e-7)])))
     middle = (table[:, 0] + table[:, 1]) / 2
     assert np.allclose(table[:, 2], gm0 + 2 * bow * middle, rtol=1e-6)
     assert table[0, 2] < table[-1, 2]
@@ -67,8 +67,30 @@ def test_wlr_gm_of_a_quadratic_is_its_slope_at_each_midpoint():
 
 def test_wlr_falling_output_gives_negative_gm():
     vd = np.linspace(-0.15, 0.15, 31)
-    table = mp.wlr_table(curve_text("wlr_curve", np.column_stack([np.full(31, 1e-8), vd, -0.4e-6 * vd])))
+    table = mp.wlr_table(curve_text("wlr_curve", np.column_stack([np.full(31, 1e-8), vd, -0.4e-6 * vd, np.full(31, 1e-7)])))
     assert np.allclose(table[:, 2], -0.4e-6)
+
+
+@pytest.mark.parametrize("point", [0, 17, 30])
+@pytest.mark.parametrize("tail", [0.6e-9, 1.1e-7])
+def test_wlr_point_with_another_tail_current_fails(point, tail):
+    vd = np.linspace(-0.15, 0.15, 31)
+    rows = np.column_stack([np.full(31, 1e-8), vd, -0.4e-6 * vd, np.full(31, 1e-7)])
+    rows[point, 3] = tail
+    with pytest.raises(ValueError):
+        mp.wlr_table(curve_text("wlr_curve", rows))
+
+
+def test_wlr_tail_within_its_spread_passes():
+    vd = np.linspace(-0.15, 0.15, 31)
+    rows = np.column_stack([np.full(31, 1e-8), vd, -0.4e-6 * vd, 1e-7 * (1 + 0.002 * np.sin(vd * 40))])
+    assert mp.wlr_table(curve_text("wlr_curve", rows)).shape == (30, 3)
+
+
+def test_wlr_three_column_line_fails():
+    vd = np.linspace(-0.15, 0.15, 31)
+    with pytest.raises(ValueError):
+        mp.wlr_table(curve_text("wlr_curve", np.column_stack([np.full(31, 1e-8), vd, -0.4e-6 * vd])))
 
 
 # SCALARS

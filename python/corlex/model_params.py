@@ -9,6 +9,7 @@ from corlex.figures import parse_figures
 CLOCK_S = 200e-9          # one comparator LSB is the de-integration ramp over one clock
 IREF_A = 63e-9
 MIN_POINTS = 20
+TAIL_SPREAD = 0.01     # the tail copies one bias current, whatever the input
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -38,8 +39,15 @@ def logpair_table(text):
 
 
 def wlr_table(text):
-    """Segments of vd with the incremental Gm across each, from the output current against vd."""
-    curve = parse_curve(text, "wlr_curve", 3)
+    """Segments of vd with the incremental Gm across each, from the output current against vd.
+
+    Every point must carry the same tail current, within TAIL_SPREAD of the median: a point
+    whose bias cell sits on another operating point is not on the circuit's curve."""
+    curve = parse_curve(text, "wlr_curve", 4)
+    tail = curve[:, 3]
+    middle = np.median(tail)
+    if middle <= 0 or np.any(np.abs(tail / middle - 1) > TAIL_SPREAD):
+        raise ValueError("WLR curve: the tail current differs between points")
     curve = curve[np.argsort(curve[:, 1])]
     vd, iout = curve[:, 1], curve[:, 2]
     if np.any(np.diff(vd) <= 0):
