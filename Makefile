@@ -61,13 +61,15 @@ logpair-sweep:
 	  slow_hot:85:out/spec/logpair_sweep/slow_hot/run.log fast_hot:85:out/spec/logpair_sweep/fast_hot/run.log
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# The model runs at all twelve crossings of process, temperature and supply.
+# The model runs at all twelve crossings of process, temperature and supply, and at the eight
+# pairings of passives against transistors.
 MODEL_CROSSINGS := typical_cold_low,typical_cold_high,typical_hot_low,typical_hot_high,slow_cold_low,slow_cold_high,slow_hot_low,slow_hot_high,fast_cold_low,fast_cold_high,fast_hot_low,fast_hot_high
+MODEL_PASSIVES := slow_cold_bcs,slow_cold_bcs_high,slow_hot_bcs_low,slow_hot_bcs_high,fast_cold_wcs_low,fast_cold_wcs_high,fast_hot_wcs_low,fast_hot_wcs
 
 crossings: all
 	signoff sim sweeps/crossings.toml logpair wlr integrator integrator_amp comparator offset_loop startup kick null_settle \
 	  --corner fast_hot_low,slow_hot_high,slow_cold_bcs,fast_hot_wcs --out build/crossings > build/crossings.log
-	signoff sim sweeps/crossings.toml model --corner $(MODEL_CROSSINGS) -j 6 \
+	signoff sim sweeps/crossings.toml model --corner $(MODEL_CROSSINGS),$(MODEL_PASSIVES) -j 6 \
 	  --out build/crossings_model > build/crossings_model.log
 	cat build/crossings.log build/crossings_model.log
 

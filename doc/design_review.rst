@@ -275,3 +275,9 @@ checked on the first circuit where a run could show it.
      - Serious
      - Wider, shorter WLR loads; the bump's ``inp`` device on top.
      - ``model_inl_fast_hot_low``, ``model_inl_slow_cold_high``; ``make crossings``.
+   * - T16
+     - Model INL 3.30 LSB on slow transistors with best-case passives at 1.08 V and 0 C: no
+       tail headroom near 2 uA.
+     - Serious
+     - WLR degeneration diodes 15/16 um.
+     - ``model_inl_slow_cold_bcs``; ``make crossings``.

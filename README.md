@@ -86,7 +86,7 @@ The core (the log pair, and the WLR with C_AZ) is drawn in common centroid by tw
 | drawn cell | area | picture |
 |---|---|---|
 | `logpair` | 743 um2 | `doc/layout/logpair.png` |
-| `wlr` | 63,712 um2 | `doc/layout/wlr.png` |
+| `wlr` | 65,133 um2 | `doc/layout/wlr.png` |
 
 Every open row, with its figure and reason, is listed in `signoff/pending`.
 
@@ -117,4 +117,4 @@ Runs outside CI, whose results are recorded in `doc/notes/`:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, xschem, Magic, Netgen, KLayout (and its Python module in `$PYTHON_EXE`), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not install, since it does not redraw them. `.ci/run` builds everything from source and then runs `signoff run` whole on `signoff/core.toml` (the drawn core: DRC, LVS, extraction and one row on each drawn cell) and on `signoff/corlex.toml` (every bench and row of the converter). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, xschem, Magic, Netgen, KLayout (and its Python module in `$PYTHON_EXE`), Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need matplotlib, which CI does not install, since it does not redraw them. `.ci/run` builds everything from source and then runs `signoff run` whole on `signoff/core.toml` (the drawn core: DRC, LVS, extraction and one row on each drawn cell), on `signoff/corlex.toml` (every bench and row of the converter), and on `signoff/passives.toml` (the model's INL on slow transistors with best-case passives, a corner that the main configuration does not have). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.

@@ -159,7 +159,7 @@ The log pair and the WLR with C_AZ are drawn in common centroid. The other block
 | cell | area | picture |
 |---|---|---|
 | log pair | 743 um2 | ![log pair](layout/logpair.png) |
-| WLR with C_AZ | 63,712 um2 | ![WLR](layout/wlr.png) |
+| WLR with C_AZ | 65,133 um2 | ![WLR](layout/wlr.png) |
 
 ## Plots
 

@@ -1,6 +1,6 @@
 # Drawn WLR
 
-The WLR with C_AZ is drawn by `layout/wlr.tcl`, a Magic script on the kit's own `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh` and `cap_cmim` generators, and `make layout` writes `build/layout/wlr.gds`. Magic leaves the rhigh's EXTBlock and nSD out of the GDS, so `layout/rhigh_marks.py` adds them afterwards (0.18 um around the resistor poly, as the kit's own output rules draw them). The cell is 236.9 x 269.0 um (63,712 um2).
+The WLR with C_AZ is drawn by `layout/wlr.tcl`, a Magic script on the kit's own `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh` and `cap_cmim` generators, and `make layout` writes `build/layout/wlr.gds`. Magic leaves the rhigh's EXTBlock and nSD out of the GDS, so `layout/rhigh_marks.py` adds them afterwards (0.18 um around the resistor poly, as the kit's own output rules draw them). The cell is 236.9 x 275.0 um (65,133 um2).
 
 ![Drawn WLR](../layout/wlr.png)
 
@@ -13,7 +13,7 @@ Every schematic finger is one generated single-finger device of the schematic's 
 | input pair XM4, XM5 and the bump's `inp` device XM8 | 4 fingers each of 10/2 um |
 | the bump's `inn` device XM9 | one 12/2 um finger |
 | PMOS loads XM11, XM12 and mirror copies XM13, XM15 | 12 fingers each of 10/2 um |
-| degeneration diodes XM6, XM7, XM25, XM26, XM10, XM27 | one 12/16 um device each |
+| degeneration diodes XM6, XM7, XM25, XM26, XM10, XM27 | one 15/16 um device each |
 | all other MOS | one device each, schematic size |
 
 ## Placement

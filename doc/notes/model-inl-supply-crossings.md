@@ -43,3 +43,5 @@ We kept the third attempt: loads and mirror copies 120/2 um (booster loads 12/2 
 The `model` bench at the twelve crossings (`make crossings`) now gives 1.31 to 2.19 LSB, and 2.03 and 2.04 LSB at the two crossings of the new rows. Slow, cold and 1.08 V, the signed-off slow_cold corner, went from 0.97 to 2.19 LSB, since its top end now bends the other way. The stretch goal of 1.5 LSB is missed at eight of the twelve crossings.
 
 With the bump's gate current gone, the nominal `kick` at fast_hot went from -0.21 to -0.09 LSB, and the `input_kick_mismatch` row's ten samples at every corner from -0.54 to 0.84 LSB to -0.32 to 0.48 LSB, so that row is now met (whole sign-off runs before and after, extracted core; precharge kick note).
+
+The degeneration diodes have since gone from 12/16 to 15/16 um and MP4 to 8.86 um, for the tail headroom with best-case passives (note on the model INL with best-case passives).
