@@ -89,10 +89,10 @@ the pair with MP4 holds alpha} 1100 -175 0 0 0.2 0.2 {}
 N 1120 -400 1120 -330 {lab=vdda}
 N 1120 -270 1120 -200 {lab=ibias_wlr}
 N 1120 -200 1160 -200 {lab=ibias_wlr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MP4 w=8.86u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MP4 w=8.84u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -300 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} 1320 -300 0 1 {name=l16 lab=vdda}
-T {slope reference, 1.1075 times
+T {slope reference, 1.105 times
 the WLR tail: centres the span
 between slow_cold and fast_hot} 1300 -175 0 0 0.2 0.2 {}
 N 1320 -400 1320 -330 {lab=vdda}

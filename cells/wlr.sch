@@ -64,24 +64,26 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -560 0 1 {name=M5 l=2u w=40u ng=4 m=1 model=
 C {lab_pin.sym} 1000 -560 0 0 {name=l109 lab=vssa}
 T {input, W/L 20 keeps the stack
 under 0.49 V inputs} 1070 -610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -420 0 0 {name=M6 l=16u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -420 0 0 {name=M6 l=16u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -420 0 1 {name=l110 lab=vssa}
-T {first degeneration diode, 15/16 um: L 16 for
-a low threshold at slow_cold, W/L 1 keeps 3 phiT
-of Vds at fast_hot and the tail's headroom at 2 uA} 530 -470 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -420 0 1 {name=M7 l=16u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first degeneration diode, 18/16 um: L 16 for
+a low threshold at slow_cold, W/L 1.1 gives the
+tail its headroom at 2 uA with best-case resistors} 530 -470 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -420 0 1 {name=M7 l=16u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -420 0 0 {name=l111 lab=vssa}
-T {first degeneration diode, 15/16 um: L 16 for
-a low threshold at slow_cold, W/L 1 keeps 3 phiT
-of Vds at fast_hot and the tail's headroom at 2 uA} 1070 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -280 0 0 {name=M25 l=16u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first degeneration diode, 18/16 um: L 16 for
+a low threshold at slow_cold, W/L 1.1 gives the
+tail its headroom at 2 uA with best-case resistors} 1070 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -280 0 0 {name=M25 l=16u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -280 0 1 {name=l112 lab=vssa}
-T {second degeneration diode,
-same size} 530 -320 0 1 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -280 0 1 {name=M26 l=16u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second degeneration diode, 12/16 um:
+W/L 0.75 keeps 3 phiT of Vds at fast_hot;
+wider, it raises the input kick at slow_cold} 530 -320 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -280 0 1 {name=M26 l=16u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -280 0 0 {name=l113 lab=vssa}
-T {second degeneration diode,
-same size} 1070 -320 0 0 0.15 0.15 {}
+T {second degeneration diode, 12/16 um:
+W/L 0.75 keeps 3 phiT of Vds at fast_hot;
+wider, it raises the input kick at slow_cold} 1070 -320 0 0 0.15 0.15 {}
 N 480 -560 560 -560 {lab=inp}
 N 1040 -560 1120 -560 {lab=inn}
 N 600 -530 600 -480 {lab=src_p}
@@ -130,14 +132,14 @@ C {lab_pin.sym} 1400 -700 0 1 {name=l117 lab=vssa}
 T {bump, four input-device fingers on inp, on top,
 so at 2 nA it is a weak follower and draws no
 gate current from vin} 1470 -770 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -420 0 0 {name=M10 l=16u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -420 0 0 {name=M10 l=16u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -420 0 1 {name=l118 lab=vssa}
 T {bump degeneration, equal to
-the leg diodes} 1470 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -280 0 0 {name=M27 l=16u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+the first leg diodes} 1470 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -280 0 0 {name=M27 l=16u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 -280 0 1 {name=l119 lab=vssa}
-T {second bump degeneration
-diode, same size} 1470 -320 0 0 0.15 0.15 {}
+T {second bump degeneration diode,
+equal to the second leg diodes} 1470 -320 0 0 0.15 0.15 {}
 N 1400 -800 1400 -730 {lab=vdda}
 N 1400 -670 1400 -590 {lab=bump_mid}
 C {lab_wire.sym} 1400 -630 0 0 {name=l8 lab=bump_mid}

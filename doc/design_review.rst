@@ -279,5 +279,5 @@ checked on the first circuit where a run could show it.
      - Model INL 3.30 LSB on slow transistors with best-case passives at 1.08 V and 0 C: no
        tail headroom near 2 uA.
      - Serious
-     - WLR degeneration diodes 15/16 um.
+     - Upper WLR degeneration diodes 18/16 um.
      - ``model_inl_slow_cold_bcs``; ``make crossings``.

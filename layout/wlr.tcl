@@ -133,18 +133,18 @@ lappend rows [list inputs nmos $devices \
 # XM25, XM7 and XM26, XM10 and XM27) takes opposite corners or the middle
 # column, so the three stacks share one centroid.
 lappend rows [list diodes_upper nmos {
-    {DUM  nmos 15 16 vssa vssa vssa}
-    {XM6  nmos 15 16 src_p deg_p src_p}
-    {XM10 nmos 15 16 bump_src bump_deg bump_src}
-    {XM7  nmos 15 16 src_n deg_n src_n}
-    {DUM  nmos 15 16 vssa vssa vssa}
+    {DUM  nmos 18 16 vssa vssa vssa}
+    {XM6  nmos 18 16 src_p deg_p src_p}
+    {XM10 nmos 18 16 bump_src bump_deg bump_src}
+    {XM7  nmos 18 16 src_n deg_n src_n}
+    {DUM  nmos 18 16 vssa vssa vssa}
 } {vssa src_p bump_src src_n} {vssa src_p deg_p bump_src bump_deg src_n deg_n}]
 lappend rows [list diodes_lower nmos {
-    {DUM  nmos 15 16 vssa vssa vssa}
-    {XM26 nmos 15 16 deg_n tail deg_n}
-    {XM27 nmos 15 16 bump_deg tail bump_deg}
-    {XM25 nmos 15 16 deg_p tail deg_p}
-    {DUM  nmos 15 16 vssa vssa vssa}
+    {DUM  nmos 12 16 vssa vssa vssa}
+    {XM26 nmos 12 16 deg_n tail deg_n}
+    {XM27 nmos 12 16 bump_deg tail bump_deg}
+    {XM25 nmos 12 16 deg_p tail deg_p}
+    {DUM  nmos 12 16 vssa vssa vssa}
 } {vssa deg_n bump_deg deg_p} {vssa deg_n deg_p bump_deg tail}]
 
 # Bias diode, tail and null-tail mirrors, in two rows. The two fingers of the

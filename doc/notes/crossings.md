@@ -8,6 +8,8 @@ The signed-off corners pair slow transistors with the low supply and worst-case 
 
 ## Block benches
 
+The block benches ran with the WLR's six degeneration diodes all at 15/16 um and MP4 at 8.86 um, one cut before the present one (upper diodes 18/16 um, lower 12/16 um, MP4 8.84 um), and were not run again.
+
 | figure (bench) | fast_hot_low | slow_hot_high | slow_cold_bcs | fast_hot_wcs | row |
 |---|---|---|---|---|---|
 | Vsd at 2 nA, phiT (logpair) | 4.16 | 7.67 | 15.64 | 4.16 | at least 3 |
@@ -34,10 +36,10 @@ The `model` bench's figures at the twelve crossings and at the eight pairings of
 
 | transistors, passives | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|
-| typical, typical: INL / DNL (LSB) | 2.00 / 0.22 | 1.96 / 0.20 | 1.58 / 0.21 | 1.37 / 0.20 |
-| slow, worst-case | 1.35 / 0.24 | 1.98 / 0.21 | 1.43 / 0.21 | 1.32 / 0.20 |
-| fast, best-case | 2.00 / 0.20 | 1.81 / 0.21 | 2.06 / 0.24 | 1.57 / 0.22 |
-| slow, best-case | 1.82 / 0.12 | 1.85 / 0.22 | 1.48 / 0.22 | 1.29 / 0.22 |
-| fast, worst-case | 1.90 / 0.21 | 1.87 / 0.22 | 2.23 / 0.25 | 1.68 / 0.24 |
+| typical, typical: INL / DNL (LSB) | 1.90 / 0.22 | 2.02 / 0.20 | 1.54 / 0.21 | 1.32 / 0.20 |
+| slow, worst-case | 1.40 / 0.24 | 1.88 / 0.21 | 1.40 / 0.21 | 1.34 / 0.20 |
+| fast, best-case | 1.82 / 0.20 | 1.94 / 0.21 | 2.14 / 0.23 | 1.58 / 0.22 |
+| slow, best-case | 2.08 / 0.11 | 1.88 / 0.22 | 1.42 / 0.22 | 1.34 / 0.22 |
+| fast, worst-case | 1.95 / 0.21 | 1.93 / 0.23 | did not run | 1.70 / 0.24 |
 
-The INL holds within the specification's 3 LSB at all twenty, the DNL within 0.5 LSB, and the seven codes rise at every one. The worst is fast transistors with worst-case passives at 85 C and 1.08 V, where the 2 nA end of the WLR's input range is shortest. Three of these conditions are also rows of the sign-off: fast and hot at 1.08 V (`model_inl_fast_hot_low`), slow and cold at 1.32 V (`model_inl_slow_cold_high`), and slow with best-case passives at 0 C and 1.08 V (`model_inl_slow_cold_bcs`, in `signoff/passives.toml`). Slow with best-case passives at 0 C and 1.08 V read 3.30 LSB before the WLR's degeneration diodes were widened (note on the model INL with best-case passives).
+The INL holds within the specification's 3 LSB at the nineteen that ran, from 1.32 to 2.14 LSB, the DNL within 0.5 LSB, and the seven codes rise at every one. The worst is fast transistors with best-case passives at 85 C and 1.08 V. Fast transistors with worst-case passives at 85 C and 1.08 V gave no figure: the comparator deck inside the model bench stopped at 4.8 us with a time step too small, trouble at `xbias.nb` (the stop that the comparator bench stall note records). With the WLR's six degeneration diodes all at 15/16 um and MP4 at 8.86 um it ran and read 2.23 LSB. Three of these conditions are also rows of the sign-off: fast and hot at 1.08 V (`model_inl_fast_hot_low`), slow and cold at 1.32 V (`model_inl_slow_cold_high`), and slow with best-case passives at 0 C and 1.08 V (`model_inl_slow_cold_bcs`, in `signoff/passives.toml`). Slow with best-case passives at 0 C and 1.08 V read 3.30 LSB before the WLR's upper degeneration diodes were widened (note on the model INL with best-case passives).

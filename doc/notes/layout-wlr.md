@@ -13,7 +13,8 @@ Every schematic finger is one generated single-finger device of the schematic's 
 | input pair XM4, XM5 and the bump's `inp` device XM8 | 4 fingers each of 10/2 um |
 | the bump's `inn` device XM9 | one 12/2 um finger |
 | PMOS loads XM11, XM12 and mirror copies XM13, XM15 | 12 fingers each of 10/2 um |
-| degeneration diodes XM6, XM7, XM25, XM26, XM10, XM27 | one 15/16 um device each |
+| upper degeneration diodes XM6, XM7, XM10 | one 18/16 um device each |
+| lower degeneration diodes XM25, XM26, XM27 | one 12/16 um device each |
 | all other MOS | one device each, schematic size |
 
 ## Placement

@@ -31,16 +31,37 @@ Worst INL of the scratch deck over 21 conditions. These were tt at 1.2 V and 27 
 | 1. tail mirror M1, M2 at 24/72 um, 48/72 um or 12/36 um, or without its upper half | 2.94 to 3.66 | 2.94 to 3.66 | 1.062 to 1.760 |
 | 2. input devices M4, M5, M8 at 80/4 um (W/L 20 kept), bump `inn` device 24/4 um | 2.22 | 2.22 | 1.041 |
 | 3. degeneration diodes 14/16 um | 2.26 | 2.26 | 1.050 |
-| 3. degeneration diodes 15/16 um (kept) | 1.87 | 2.09 | 1.052 |
+| 3. degeneration diodes 15/16 um | 1.87 | 2.09 | 1.052 |
 | 3. degeneration diodes 16/16 um | 1.57 | 2.13 | 1.056 |
 | 3. degeneration diodes 16/16 um, bump `inn` device 11 um | 1.86 | 1.86 | 1.055 |
+| 3. upper diodes 12/16 um, lower 18/16 um | 1.93 | 2.11 | 1.055 |
+| 3. upper diodes 18/16 um, lower 12/16 um (kept) | 2.02 | 2.09 | 1.051 |
 
 1. The tail mirror. In weak inversion the self-cascoded tail needs about 4 phiT across it whatever its size, so resizing it moved the curve little and moved I_B's copy a lot. The tail node itself has to rise.
 2. Longer input devices. At the same W/L a 4 um NMOS needs about 36 mV less Vgs than a 2 um one, because the halo raises the threshold of the shorter device (input headroom note). This lifts the tail by as much. The input device's drain, one load Vsg below VDDA, then sits closer to its source at 2 nA on fast, hot transistors at 1.08 V, and the 2 nA end there lost Gm again (2.12 LSB). The change also puts four times the gate area on `vin` and `inp`. It was not kept.
 3. Wider degeneration diodes, all six (both legs and the bump). Each step of W/L lowers both diodes' Vgs in every leg. At 15/16 um the tail node at 2 uA stands at 100 mV with best-case passives, and the tail current falls by 2.6 % from 63 nA to 2 uA, against 5.0 % before. The hot corners pay with less Vds on the diodes, which lowers K there and widens the spread of the span a little. 16/16 um diodes with a narrower bump `inn` device balance the corners better (1.86 LSB), but the wider diodes widen that spread more. The 15/16 um diodes leave the bump as it was.
 
+Wider diodes also raise the input kick at slow_cold. With all six at 15/16 um, the whole sign-off run (`.ci/run` on commit 53ba8b7) missed `input_kick_mismatch` with 0.505 LSB at slow_cold, sample 7, where the run before it had given 0.484. The nominal kick rose by about 0.015 LSB at every corner. The `kick` bench with ten samples, extracted core, at slow_cold:
+
+| diodes, upper / lower | worst sample at slow_cold (LSB) | nominal (LSB) |
+|---|---|---|
+| 15/16 / 15/16 um | 0.505 | 0.086 |
+| 12/16 / 18/16 um | 0.511 | 0.092 |
+| 18/16 / 12/16 um (kept) | 0.4985 | 0.079 |
+| 18/16 / 12/16 um, bump `inn` device 13 um | 0.497 | |
+| 18/16 / 12/16 um, bump `inn` device 11 um | 0.501 | |
+
+The lower diode's size sets most of it, so only the upper diodes were widened.
+
 ## Result
 
-The degeneration diodes M6, M7, M25, M26, M10 and M27 are 15/16 um (were 12/16 um). The drawn WLR is 65,133 um2, with DRC and LVS clean. The change raised the span by 1.2 % at tt and by 2.3 to 2.6 % at the other three corners (`make span-prediction`). The slope reference MP4 in the bias cell went from 8.67 to 8.86 um to centre the span again.
+The upper degeneration diodes M6, M7 and M10 are 18/16 um, and the lower ones M25, M26 and M27 stay 12/16 um. The drawn WLR is 65,133 um2, with DRC and LVS clean. The slope reference MP4 in the bias cell went from 8.67 to 8.84 um to centre the span again.
 
-The `model` bench (extracted core) reads 1.83 LSB at `slow_cold_bcs`. It reads 1.29 to 2.23 LSB over the twelve crossings and the eight pairings of passives against transistors (`make crossings`, crossings note).
+The input kick over mismatch holds with 0.0015 LSB to spare at slow_cold, sample 7.
+
+The figures below are from the 15/16 um cut on all six diodes, with MP4 at 8.86 um, and were not run again on the kept cut:
+- the span rose by 1.2 % at tt and by 2.3 to 2.6 % at the other three corners (`make span-prediction`);
+- the `converter` bench gave spans of 201 / 192 / 201 / 208 codes at tt / slow_cold / slow_hot / fast_hot;
+- the sign-off run on commit 53ba8b7 gave every other row of the three configurations met, and 1.82 LSB at `slow_cold_bcs`.
+
+On the kept cut, the scratch transfer deck gives a worst INL of 2.09 LSB over the 21 conditions, and 2.02 LSB with best-case passives on slow transistors at 1.08 V and 0 C. The `model` bench (extracted core, `make crossings`) reads 2.08 LSB at `slow_cold_bcs`, and 1.32 to 2.14 LSB over nineteen of the twenty crossings and pairings; at fast transistors with worst-case passives, 85 C and 1.08 V its comparator deck stopped (crossings note). The whole sign-off was not run again on the kept cut, and neither were `make transfer` nor the converter.

@@ -44,4 +44,4 @@ The `model` bench at the twelve crossings (`make crossings`) now gives 1.31 to 2
 
 With the bump's gate current gone, the nominal `kick` at fast_hot went from -0.21 to -0.09 LSB, and the `input_kick_mismatch` row's ten samples at every corner from -0.54 to 0.84 LSB to -0.32 to 0.48 LSB, so that row is now met (whole sign-off runs before and after, extracted core; precharge kick note).
 
-The degeneration diodes have since gone from 12/16 to 15/16 um and MP4 to 8.86 um, for the tail headroom with best-case passives (note on the model INL with best-case passives).
+The upper degeneration diodes have since gone from 12/16 to 18/16 um and MP4 to 8.84 um, for the tail headroom with best-case passives (note on the model INL with best-case passives).
