@@ -1,6 +1,8 @@
 Corlex comparator, stored level held through the real excursion
 
-.option method=gear reltol=1e-4
+* KLU: with the default sparse solver, mismatch sample 7 at slow_hot stopped with a time step
+* too small on the bias cell's nb, 0.2 us after the long conversion's trip (bench solver note).
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -11,8 +11,9 @@ vtarget target 0 pwl(0 2 450.5u 2 450.6u 63 550.5u 63 550.6u 2000 650.5u 2000 65
 * with a time step too small. It draws at most 0.13 pA from a node, which moves the comparator's
 * 74 fF storage node by at most 0.14 mV over its 77 us hold. abstol of 0.1 pA, 1/20,000 of
 * the smallest input, takes slow_cold through the trip of the fourth settling conversion, where
-* it stopped the same way with the default 1 pA.
-.option method=gear reltol=1e-4 rshunt=1e13 abstol=1e-13
+* it stopped the same way with the default 1 pA. KLU takes slow_cold through the trip of the fifth
+* conversion, at 456.2 us, where the default sparse solver stopped (bench solver note).
+.option method=gear reltol=1e-4 rshunt=1e13 abstol=1e-13 klu
 .control
 set num_threads=1
 save v(vddd) v(vdda) v(window) v(vin) v(xanalog.vout) i(vmeter_in)

@@ -1,8 +1,10 @@
 Corlex input kick: precharge of inp and the closing of sel_in
 * rshunt keeps every mismatch sample running. Without it a fast_hot sample stopped at the end of the
 * az_gm edge with a NaN in the Newton solution. It draws at most 0.13 pA from a node, under 0.01 %
-* of the 2 nA diode current.
-.option method=gear reltol=1e-4 rshunt=1e13
+* of the 2 nA diode current. KLU: at slow, hot transistors with 1.32 V the default sparse solver
+* gave a kick of -0.044 or 0.074 LSB with abstol 1 pA or 0.01 pA, and KLU 0.048 LSB with either
+* (bench solver note).
+.option method=gear reltol=1e-4 rshunt=1e13 klu
 
 * SUPPLIES
 vsupply_a vdda_src 0 {vdd}

@@ -1,5 +1,7 @@
 Corlex precharge buffer, loop gain with pre open and with pre closed onto inp
-.option method=gear reltol=1e-4
+* KLU: the default sparse solver failed the pre-closed operating point at tt and slow_cold, and
+* where it converged it could leave the bias cell off its own point (bench solver note).
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 vdda vdda 0 {vdd}
