@@ -28,44 +28,45 @@ Once the offset is held, a small buffer of `vin` precharges `inp` for 1.6 us, so
 
 | figure | tt | slow_cold | slow_hot | fast_hot | limit | bench |
 |---|---|---|---|---|---|---|
-| code at 2 nA / 63 nA / 2 uA | 26 / 128 / 229 | 30 / 128 / 222 | 27 / 128 / 228 | 25 / 128 / 232 | monotonic | `converter` |
-| span (codes) | 203 | 192 | 201 | 207 | 185 to 215 | `converter` |
-| span predicted, 10 mismatch samples (codes) | 202.0 to 208.5 | 192.4 to 198.9 | 201.3 to 206.4 | 206.1 to 211.7 | 185 to 215 | `scale` |
+| code at 2 nA / 63 nA / 2 uA | 27 / 128 / 228 | 31 / 128 / 223 | 27 / 128 / 228 | 25 / 128 / 232 | monotonic | `converter` |
+| span (codes) | 201 | 192 | 201 | 207 | 185 to 215 | `converter` |
+| span predicted, 10 mismatch samples (codes) | 196.5 to 204.5 | 188.7 to 196.9 | 198.5 to 205.0 | 204.0 to 210.9 | 185 to 215 | `scale` |
 | code at 63 nA | 128 | 128 | 128 | 128 | 125 to 131 | `converter` |
 | `vin` error after a step from 2 uA to 2 nA (LSB) | -0.10 | -0.05 | -0.27 | -0.24 | within 0.5 | `converter` |
 | input current error before the window (%) | 0.004 | 0.003 | 0.003 | 0.011 | at most 1 | `converter` |
-| `vout` headroom at 2 uA (mV) | 489 | 419 | 339 | 445 | at least 150 | `converter` |
-| model DNL, 1024-point ramp (LSB) | 0.20 | 0.14 | 0.21 | 0.22 | at most 0.5 | `model` |
-| model INL, 1024-point ramp (LSB) | 1.75 | 2.19 | 1.43 | 1.69 | at most 3 | `model` |
-| model INL with the other supply, slow_cold at 1.32 V and fast_hot at 1.08 V (LSB) | | 2.04 | | 2.03 | at most 3 | `model` |
-| model span against the converter's at tt (codes) | 204 against 203 | | | | within 3 | `model`, `converter` |
-| residual at Iin = Iref, 10 seeds (LSB) | | -0.76 to 1.24 | -0.60 to 0.97 | | within 3 | `residual` |
+| `vout` headroom at 2 uA (mV) | 485 | 415 | 335 | 436 | at least 150 | `converter` |
+| model DNL, 1024-point ramp (LSB) | 0.21 | 0.24 | 0.21 | 0.22 | at most 0.5 | `model` |
+| model INL, 1024-point ramp (LSB) | 1.75 | 1.40 | 1.40 | 1.58 | at most 3 | `model` |
+| model INL with the other supply, slow_cold at 1.32 V and fast_hot at 1.08 V (LSB) | | 1.88 | | 2.14 | at most 3 | `model` |
+| model INL, slow transistors with best-case passives at 1.08 V and 0 C (LSB) | | 2.04 | | | at most 3 | `model`, `signoff/passives.toml` |
+| model span against the converter's at tt (codes) | 202 against 201 | | | | within 3 | `model`, `converter` |
+| residual at Iin = Iref, 10 seeds (LSB) | | -0.76 to 1.23 | -0.60 to 0.96 | | within 3 | `residual` |
 | residual, nominal devices (LSB) | | -0.01 | 0.01 | | within 0.5 | `residual` |
-| input kick at 2 nA (LSB) | 0.02 | 0.07 | 0.06 | -0.09 | within 0.5 | `kick` |
-| input kick, 10 mismatch samples (LSB) | -0.21 to 0.41 | -0.19 to 0.48 | -0.17 to 0.42 | -0.32 to 0.23 | within 0.5 | `kick` |
-| offset-loop phase margin (deg) | 81.5 | 83.2 | 81.9 | 79.4 | at least 55 | `offset_loop` |
+| input kick at 2 nA (LSB) | 0.03 | 0.08 | 0.07 | -0.08 | within 0.5 | `kick` |
+| input kick, 10 mismatch samples (LSB) | -0.20 to 0.42 | -0.18 to 0.499 | -0.15 to 0.44 | -0.31 to 0.24 | within 0.5 | `kick` |
+| offset-loop phase margin (deg) | 81.5 | 83.3 | 81.9 | 79.4 | at least 55 | `offset_loop` |
 | integrator phase margin (deg) | 88.2 | 95.9 | 89.6 | 78.4 | at least 55 | `integrator_amp` |
-| slope gate loop phase margin (deg) | 64.8 | 68.5 | 69.3 | 60.6 | at least 55 | `slope_loop` |
+| slope gate loop phase margin (deg) | 64.6 | 68.4 | 69.2 | 60.4 | at least 55 | `slope_loop` |
 | `vdump` follower phase margin (deg) | 90.5 | 90.6 | 90.8 | 90.5 | at least 55 | `vdump_loop` |
-| WLR cascode phase margin (deg) | 78.9 | 78.6 | 79.8 | 80.1 | at least 55 | `cascode_loop` |
-| precharge buffer phase margin, `pre` open / closed (deg) | 97.5 / 85.2 | 105.7 / 94.8 | 94.9 / 82.4 | 84.7 / 72.5 | at least 55 | `precharge_loop` |
-| comparator delay (ns) | 25.8 | 41.3 | 31.3 | 11.4 | at most 60 | `comparator` |
+| WLR cascode phase margin (deg) | 79.0 | 78.7 | 79.9 | 80.2 | at least 55 | `cascode_loop` |
+| precharge buffer phase margin, `pre` open / closed (deg) | 97.5 / 81.0 | 105.7 / 94.8 | 94.9 / 84.9 | 84.7 / 72.5 | at least 55 | `precharge_loop` |
+| comparator delay (ns) | 25.8 | 41.2 | 31.2 | 11.4 | at most 60 | `comparator` |
 | comparator trip error (LSB) | -0.13 | -0.21 | -0.16 | -0.06 | within 0.3 | `comparator` |
 | comparator trip error, 10 samples (LSB) | -0.15 to -0.10 | -0.24 to -0.17 | -0.17 to -0.12 | | within 0.3 | `comparator` |
-| I_D against I_P (%) | -0.022 | -0.025 | -0.028 | -0.019 | within 0.12 | `integrator` |
+| I_D against I_P (%) | -0.023 | -0.026 | -0.028 | -0.019 | within 0.12 | `integrator` |
 | I_D against I_P, 10 samples, sigma (%) | 0.24 | | | | at most 0.4 | `integrator` |
-| I_D settled after power-up (us) | 227 | 309 | 269 | 165 | at most 424 | `startup` |
+| I_D settled after power-up (us) | 224 | 304 | 265 | 162 | at most 424 | `startup` |
 | stored WLR offset after four auto-zeros (LSB) | under 0.0001 | 0.025 | 0.001 | under 0.0001 | at most 0.1 | `null_settle` |
 | bias start-up from a 10 us ramp | starts | starts | starts | starts | starts | `startup` |
-| input noise, 27 C / 85 C (LSB rms) | 0.377 / 0.364 | | | | at most 0.4 | `noise` (estimate from .noise) |
-| `vrst` move over a conversion (uV) | 84.4 | | | | at most 120 | `power` |
+| input noise, 27 C / 85 C (LSB rms) | 0.372 / 0.358 | | | | at most 0.4 | `noise` (estimate from .noise) |
+| `vrst` move over a conversion (uV) | 85.9 | | | | at most 120 | `power` |
 | analog power (uW) | 11.2 | | | | at most 20 | `power` |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | | | | 0 | `sequencer` |
 | sequencer setup / hold slack, worse of slow and fast, 5 % derate (ns) | 4.57 / 0.13 | | | | at least 0 | `flow` |
 | sequencer route violations | 0 | | | | 0 | `flow` |
 | logic power at 5 MHz, typical library (uW) | 18.4 | | | | reported | `flow` |
 
-Every figure above comes from one whole `signoff run signoff/corlex.toml` on this tree (`.ci/run` on a clean clone), at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). A range is the spread over the row's mismatch samples. `doc/datasheet.md` gives the same figures as the IP's datasheet.
+Every figure above comes from one whole `.ci/run` on a clean clone of this tree (`signoff run` on `signoff/corlex.toml`, and on `signoff/passives.toml` for the row that names it), at the corners of the specification's limits, with the drawn core extracted and every other block from its schematic with estimated wire loads (the run's own words for such a row are "met on the schematic", since part of the bench is schematic). A range is the spread over the row's mismatch samples. `doc/datasheet.md` gives the same figures as the IP's datasheet.
 
 The `model` bench runs the `logpair`, `wlr`, `integrator`, `comparator` and `kick` decks again at its corner, on the same cells, takes the model's parameters from their logs (`python/corlex/model_params.py`) and runs the real-number model (`model/corlex_model.sv`) under the sequencer RTL in Icarus. The kick deck runs there at seven input levels, so the model carries the precharge's remaining disturbance of `vin` against the input current.
 
@@ -75,7 +76,7 @@ Four planted faults are caught: an integrator compensation slip (`integrator_pha
 
 The span holds at every corner, and over ten mismatch samples at every corner on the `scale` bench, which computes the span from operating points of the bias cell, the WLR at the log pair's levels with its offset nulled, and the slope chain. The scale's mismatch came from three small mirrors near weak inversion (the WLR's tail and turnaround mirrors and the bias outputs that set alpha), which now have the gate area that their inversion level needs. The WLR's tail mirror also carried 1.09 times I_B at fast_hot, and with its lower half at W/L 1/6 the spread between slow_cold and fast_hot fell from 12 % to 8 %, and the span now meets the stretch goal of 192 to 208 codes at every corner (scale matching note). The whole converter over eight samples at slow_cold and fast_hot, outside CI, is recorded there beside the prediction.
 
-The log diode's moderate inversion at 2 uA expands the top of the range. The WLR's bump pair is unequal, the four fingers of its `inp` device on top of one 12 um finger on `inn`, which tilts the WLR's Gm against the diode. Its leg loads are wide and short enough that the input device stays in saturation at 2 nA on fast, hot transistors at 1.08 V, where `vin` sits only 0.12 V below VDDA. The model's INL is at most 2.19 LSB at the four corners, and also at every crossing of 1.08 and 1.32 V with 0 and 85 C on typical, slow and fast transistors (`make crossings`, crossings note). The two crossings that the corners leave out and that bound it, fast and hot at 1.08 V and slow and cold at 1.32 V, are rows of the sign-off (model INL note, note on the model INL at the crossings). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.5 to 21.6 % against 2 %), a row that stays out of reach with its three recorded attempts.
+The log diode's moderate inversion at 2 uA expands the top of the range. The WLR's bump pair is unequal, the four fingers of its `inp` device on top of one 12 um finger on `inn`, which tilts the WLR's Gm against the diode. Its leg loads are wide and short enough that the input device stays in saturation at 2 nA on fast, hot transistors at 1.08 V, where `vin` sits only 0.12 V below VDDA. The model's INL is at most 1.75 LSB at the four corners. At every crossing of 1.08 and 1.32 V with 0 and 85 C on typical, slow and fast transistors, and at every pairing of passives against transistors (slow transistors with best-case passives and fast ones with worst-case passives, at 0 and 85 C with 1.08 and 1.32 V), it is 1.32 to 2.26 LSB, the worst on fast transistors with worst-case passives at 85 C and 1.08 V (`make crossings`, crossings note). Three of those conditions are rows of the sign-off: fast and hot at 1.08 V, slow and cold at 1.32 V, and slow transistors with best-case passives at 0 C and 1.08 V, the last in `signoff/passives.toml` (model INL note, note on the model INL at the crossings, note on the model INL with best-case passives). The INL stretch goal of 1.5 LSB is missed. The tilt raises the WLR's Gm flatness figure (4.6 to 18.1 % against 2 %), a row that stays out of reach with its three recorded attempts.
 
 The noise figure is an estimate, since ngspice has no periodic noise analysis. The WLR, log-pair and I_P noise is taken from a .noise of the integrate state weighted by the 25.6 us integration window, I_D's from a .noise of the de-integration state weighted by the de-integration, the held null-loop term from a .noise of the closed null loop, and the integrating amplifier's and the comparator's own noise from .noise runs of their own (datasheet, Noise).
 

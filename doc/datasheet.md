@@ -72,30 +72,31 @@ Minimum, typical and maximum are taken over the four corners of the specificatio
 |---|---|---|---|---|---|
 | resolution | | 8 | | bits | |
 | conversion rate | | 10 | | kS/s | |
-| code at 2 nA | 25 | 26 | 30 | | extracted, `converter` |
+| code at 2 nA | 25 | 27 | 31 | | extracted, `converter` |
 | code at 63 nA | 128 | 128 | 128 | | extracted, `converter` |
-| code at 2 uA | 222 | 229 | 232 | | extracted, `converter` |
-| span, 2 nA to 2 uA | 192 | 203 | 207 | codes | extracted, `converter` |
-| span predicted, 10 mismatch samples at each corner | 192.4 | | 211.7 | codes | extracted, `scale` |
+| code at 2 uA | 223 | 228 | 232 | | extracted, `converter` |
+| span, 2 nA to 2 uA | 192 | 201 | 207 | codes | extracted, `converter` |
+| span predicted, 10 mismatch samples at each corner | 188.7 | | 210.9 | codes | extracted, `scale` |
 | step at tt, 60 dB over the span | | 0.30 | | dB/code | extracted, `converter` |
-| DNL, 1024-point ramp | 0.14 | 0.20 | 0.22 | LSB | model |
-| INL, 1024-point ramp | 1.43 | 1.75 | 2.19 | LSB | model |
-| INL, 1024-point ramp, fast and hot at 1.08 V and slow and cold at 1.32 V | | | 2.04 | LSB | model |
-| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.76 | | 1.24 | LSB from 128 | extracted, `residual` |
-| input-referred noise, 27 C and 85 C at tt | | 0.377 / 0.364 | | LSB rms | extracted, `noise` (estimate) |
+| DNL, 1024-point ramp | 0.21 | 0.21 | 0.24 | LSB | model |
+| INL, 1024-point ramp | 1.40 | 1.75 | 1.75 | LSB | model |
+| INL, 1024-point ramp, fast and hot at 1.08 V and slow and cold at 1.32 V | | | 2.14 | LSB | model |
+| INL, 1024-point ramp, slow transistors with best-case passives at 1.08 V and 0 C | | | 2.04 | LSB | model (`signoff/passives.toml`) |
+| code at Iin = Iref, 10 mismatch samples at each slow corner | -0.76 | | 1.23 | LSB from 128 | extracted, `residual` |
+| input-referred noise, 27 C and 85 C at tt | | 0.372 / 0.358 | | LSB rms | extracted, `noise` (estimate) |
 | `vin` error after a step from 2 uA to 2 nA | -0.27 | -0.10 | -0.05 | LSB | extracted, `converter` |
 | error of the diode current before each window, 2 nA to 2 uA | 0.003 | 0.004 | 0.011 | % | extracted, `converter` |
-| mean `vin` error at 2 nA from the precharge | -0.09 | 0.02 | 0.07 | LSB | extracted, `kick` |
-| the same, 10 mismatch samples at each corner | -0.32 | | 0.48 | LSB | extracted, `kick` |
-| current drawn from `vin` by the precharge buffer | 0.23 | 0.42 | 1.59 | pA | extracted, `kick` |
+| mean `vin` error at 2 nA from the precharge | -0.08 | 0.03 | 0.08 | LSB | extracted, `kick` |
+| the same, 10 mismatch samples at each corner | -0.31 | | 0.499 | LSB | extracted, `kick` |
+| current drawn from `vin` by the precharge buffer | 0.23 | 0.43 | 1.59 | pA | extracted, `kick` |
 | analog supply power at tt, 10 kS/s | | 11.2 | | uW | extracted, `power` |
 | logic power at tt, 5 MHz | | 18.4 | | uW | flow, `flow` |
 | first valid code after reset | | 5 | | conversions | sequencer |
-| I_D settled after a 10 us supply ramp | 165 | 227 | 309 | us | extracted, `startup` |
+| I_D settled after a 10 us supply ramp | 162 | 224 | 304 | us | extracted, `startup` |
 
-The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error. At every crossing of 1.08 and 1.32 V with 0 and 85 C on typical, slow and fast transistors, each with its own passives, the model's INL is 1.31 to 2.19 LSB (`make crossings`, crossings note).
+The DNL and INL are the model's, over 1024 inputs spaced evenly in ln(Iin) from 2 nA to 2 uA. A code's width is the number of inputs that give it, and its centre the mean ln(Iin) of those inputs. INL is taken against the straight line of code against ln(Iin) through the centres of the first and last codes that the ramp covers whole. With about five inputs a code, the widths carry about 0.2 LSB of counting error. At every crossing of 1.08 and 1.32 V with 0 and 85 C on typical, slow and fast transistors, each with its own passives, the model's INL is 1.32 to 2.14 LSB. With passives against transistors, slow transistors with best-case passives and fast ones with worst-case passives at 0 and 85 C with 1.08 and 1.32 V, it is 1.34 to 2.26 LSB, the worst on fast transistors with worst-case passives at 85 C and 1.08 V (`make crossings`, crossings note).
 
-The model and the transistors agree on the span at tt within one code (204 and 203 codes).
+The model and the transistors agree on the span at tt within one code (202 and 201 codes).
 
 ## Transfer curve
 
@@ -140,11 +141,11 @@ ngspice has no periodic noise analysis, so the noise is an estimate. The `noise`
 
 | term at tt (LSB rms) | 27 C | 85 C |
 |---|---|---|
-| integration and de-integration, at 2 uA | 0.265 | 0.236 |
-| held null-loop noise | 0.221 | 0.225 |
+| integration and de-integration, at 2 uA | 0.261 | 0.233 |
+| held null-loop noise | 0.217 | 0.221 |
 | integrating amplifier | 0.002 | 0.002 |
-| comparator | 0.154 | 0.161 |
-| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.377 | 0.364 |
+| comparator | 0.151 | 0.158 |
+| total, worst of 2 nA, 63 nA and 2 uA (at 2 uA) | 0.372 | 0.358 |
 
 The largest part is I_D's noise over the long de-integration at 2 uA, most of it the bias cell's own noise, which the mirror row of 16 um devices keeps within the specification's 0.4 LSB (noise de-integration note). These figures are from the whole sign-off run on a clean clone (`noise` bench).
 

@@ -57,11 +57,10 @@ The lower diode's size sets most of it, so only the upper diodes were widened.
 
 The upper degeneration diodes M6, M7 and M10 are 18/16 um, and the lower ones M25, M26 and M27 stay 12/16 um. The drawn WLR is 65,133 um2, with DRC and LVS clean. The slope reference MP4 in the bias cell went from 8.67 to 8.84 um to centre the span again.
 
-The input kick over mismatch holds with 0.0015 LSB to spare at slow_cold, sample 7.
+On this cut, from the whole sign-off run on commit 11ad7af (`.ci/run` on a clean clone) and `make crossings`:
+- `model_inl_slow_cold_bcs` reads 2.04 LSB, against 3.30 LSB before the repair;
+- the `model` bench gives 1.32 to 2.26 LSB over the twelve crossings and the eight pairings of passives against transistors, the worst on fast transistors with worst-case passives at 85 C and 1.08 V (crossings note);
+- the worst input kick over mismatch is 0.4986 LSB, at slow_cold, sample 7;
+- the converter gives spans of 201, 192, 201 and 207 codes at tt, slow_cold, slow_hot and fast_hot. That sign-off run timed the converter out while other simulations loaded the machine, so these four come from `signoff sim signoff/corlex.toml converter` on the same commit.
 
-The figures below are from the 15/16 um cut on all six diodes, with MP4 at 8.86 um, and were not run again on the kept cut:
-- the span rose by 1.2 % at tt and by 2.3 to 2.6 % at the other three corners (`make span-prediction`);
-- the `converter` bench gave spans of 201 / 192 / 201 / 208 codes at tt / slow_cold / slow_hot / fast_hot;
-- the sign-off run on commit 53ba8b7 gave every other row of the three configurations met, and 1.82 LSB at `slow_cold_bcs`.
-
-On the kept cut, the scratch transfer deck gives a worst INL of 2.09 LSB over the 21 conditions, and 2.02 LSB with best-case passives on slow transistors at 1.08 V and 0 C. The `model` bench (extracted core, `make crossings`) reads 2.08 LSB at `slow_cold_bcs`, and 1.32 to 2.14 LSB over nineteen of the twenty crossings and pairings; at fast transistors with worst-case passives, 85 C and 1.08 V its comparator deck stopped (crossings note). The whole sign-off was not run again on the kept cut, and neither were `make transfer` nor the converter.
+The sign-off run before it, on the same cells, gave no value from the converter at slow_cold, the comparator's sample 7 at slow_hot and the precharge loop at tt and slow_cold, with the default sparse solver; those benches now use KLU (bench solver note).

@@ -40,7 +40,7 @@ Worst INL of the scratch deck (LSB, 200-code span) at the crossings that bound i
 
 We kept the third attempt: loads and mirror copies 120/2 um (booster loads 12/2 um), bump `inp` device 40/2 um on top, `inn` device 12/2 um below it. The change lowered the span by about 0.8 % at every corner (`scale` bench with ten samples, schematic), so the slope reference MP4 in the bias cell went from 8.74 to 8.67 um to keep it centred. The drawn WLR has the loads in two rows of 24 fingers and the 12 um finger in the input row (63,712 um2).
 
-The `model` bench at the twelve crossings (`make crossings`) now gives 1.31 to 2.19 LSB, and 2.03 and 2.04 LSB at the two crossings of the new rows. Slow, cold and 1.08 V, the signed-off slow_cold corner, went from 0.97 to 2.19 LSB, since its top end now bends the other way. The stretch goal of 1.5 LSB is missed at eight of the twelve crossings.
+The `model` bench at the twelve crossings (`make crossings`) gave 1.31 to 2.19 LSB on that cut, and 2.03 and 2.04 LSB at the two crossings of the new rows. Slow, cold and 1.08 V, the signed-off slow_cold corner, went from 0.97 to 2.19 LSB, since its top end now bends the other way. The stretch goal of 1.5 LSB is missed at eight of the twelve crossings.
 
 With the bump's gate current gone, the nominal `kick` at fast_hot went from -0.21 to -0.09 LSB, and the `input_kick_mismatch` row's ten samples at every corner from -0.54 to 0.84 LSB to -0.32 to 0.48 LSB, so that row is now met (whole sign-off runs before and after, extracted core; precharge kick note).
 

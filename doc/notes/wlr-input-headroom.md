@@ -36,4 +36,4 @@ A diode that holds 3 phiT at fast_hot needs about 0.1 V more at slow_cold, so th
 | 20/16 um | 0.941 | 1.002 | 1.068 |
 | 12/12 um | 0.937 | 0.995 | 1.060 |
 
-The 12/16 um diode (W/L 0.75) is kept. The long channel keeps the threshold low enough for slow_cold, and the small W/L gives the hot corners their Vds. K is now 11.9 / 11.4 / 11.4 / 10.9 at slow_cold, tt, slow_hot and fast_hot (`wlr`). The slow_cold end is set by the compression near 2 uA (Gm 8% below its centre value there), so it cannot gain further without taking the hot corners out again.
+The 12/16 um diode (W/L 0.75) was kept then. The long channel keeps the threshold low enough for slow_cold, and the small W/L gives the hot corners their Vds. The upper diode of each stack is now 18/16 um, for the tail's headroom with best-case resistors (note on the model INL with best-case passives), and K is 10.9 / 10.7 / 10.7 / 10.7 at slow_cold, tt, slow_hot and fast_hot (`wlr`, `.ci/run` on commit 11ad7af). The slow_cold end is set by the compression near 2 uA (Gm 8% below its centre value there), so it cannot gain further without taking the hot corners out again.

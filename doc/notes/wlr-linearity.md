@@ -1,6 +1,6 @@
 # WLR Gm flatness
 
-The WLR uses two stacked subthreshold diodes of degeneration under each input device, and a bump pair with the same two-diode degeneration, so the bump current scales with the same exponent of gate voltage and tail voltage as the legs. With one diode the linear range was only 160 to 220 mV. With two, V_L/phiT stays between 10.9 and 11.9 at the four corners.
+The WLR uses two stacked subthreshold diodes of degeneration under each input device, and a bump pair with the same two-diode degeneration, so the bump current scales with the same exponent of gate voltage and tail voltage as the legs. With one diode the linear range was only 160 to 220 mV. With two, V_L/phiT stays between 10.7 and 10.9 at the four corners.
 
 The row asks for the incremental Gm within 2% of its value at Vd = 0 over +/-140 mV, with `inn` on `vref` and `inp` moved about the 63 nA level of `vin`, as the log pair moves it. Three attempts are recorded. It stays open.
 
@@ -42,6 +42,6 @@ At fast_hot the 2 nA end (Vd = -144 mV, `inp` 0.12 V below VDDA) fell to 0.82 of
 | fast_hot | 7.3 | +100 mV, hump |
 | fast_hot at 1.08 V | 13.7 | -140 mV, top of the input range |
 
-These figures are from the symmetric bump pair. The bump is now unequal, so that Gm leans against the log diode at 2 uA (model INL note), and the `wlr` bench gives 9.5, 21.6, 4.5 and 6.5 % at tt, slow_cold, slow_hot and fast_hot (extracted core, `signoff sim signoff/corlex.toml wlr`).
+These figures are from the symmetric bump pair. The bump is now unequal, so that Gm leans against the log diode at 2 uA (model INL note), and the upper degeneration diodes are 18/16 um (note on the model INL with best-case passives). The `wlr` bench gives 10.1, 18.1, 4.6 and 7.3 % at tt, slow_cold, slow_hot and fast_hot (extracted core, whole sign-off run, `.ci/run` on commit 11ad7af).
 
 At slow_cold the worst point lies beyond the corner's own full scale of +113 mV at 0 C, and it comes from the stack's headroom that the degeneration diodes trade against the spread of K (see the input headroom note). An ideal bump-linearized pair holds 2% only to about 0.3 V_L, so over +/-140 mV the target needs a V_L near 470 mV, which a third degeneration diode would give only at the cost of the headroom that slow_cold no longer has, or a correction of another kind (a second, wider bump pair or a multi-tanh input).
