@@ -1,4 +1,4 @@
-# Bench solver: three stops of the default sparse solver
+# Bench solver: stops and an unsteady figure with the default sparse solver
 
 ## What failed
 
@@ -8,7 +8,7 @@ The whole sign-off run on the cut with the upper WLR degeneration diodes at 18/1
 |---|---|---|
 | `converter` | slow_cold | time step too small at 456.2 us, node `xanalog.xintegrator.ipm`: the comparator's trip in the fifth conversion |
 | `comparator`, mismatch | slow_hot, sample 7 | time step too small at 90.65 us, node `xbias.nb`, 0.2 us after the long conversion's trip |
-| `precharge_loop` | tt and slow_cold | operating point failed with `pre` closed at 2 nA: gmin and source stepping failed, then the transient operating point |
+| `precharge_loop` | tt and slow_cold | operating point failed (at tt with `pre` closed at 2 nA): gmin and source stepping failed, then the transient operating point |
 
 Each stop came back when `signoff sim` ran the same bench at the same corner again.
 
@@ -26,7 +26,7 @@ The three benches use ngspice's KLU solver (`.option klu`). Runs by hand of each
 |---|---|---|
 | `precharge_loop`, tt | KLU | operating point by Newton: margins 97.5 / 81.0 deg, open / closed |
 | `precharge_loop`, tt | `rshunt = 1e12` | ran, but the shunt halves the held `naz`, which the bench sets through 1 TOhm: not kept |
-| `precharge_loop`, tt | `abstol = 1e-13`, `gmin = 1e-15`, `itl1 = 1000` or more gmin and source steps | the same stop |
+| `precharge_loop`, tt | `abstol = 1e-13`, `gmin = 1e-15`, `itl1 = 1000`, `abstol = 1e-14` with `vntol = 1e-7`, or 100 gmin and source steps | each stopped at an operating point |
 | `comparator`, slow_hot sample 7 | KLU, `abstol = 1e-13`, `gmin = 1e-15` or `vntol = 1e-7` | each ran through, offset -0.156 LSB |
 | `comparator`, slow_hot sample 7 | `rshunt = 1e12` | ran through, but the shunt moves the held level: not kept |
 | `converter`, slow_cold | KLU or `gmin = 1e-15` | each ran through: span 192, code 128 at 63 nA |
